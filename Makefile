@@ -55,7 +55,7 @@ records: netlists
 	    --out build/records/function15_ff_cold | tee build/records/function15_ff_cold.txt
 	$(SIM) cell_im3 --corner tt --samples 0 --at tone=0.1,0.05 --out build/records/cell_im3_half \
 	    | tee build/records/cell_im3_half.txt
-	$(SIM) powerdown_planted --corner ff --out build/records/powerdown_planted \
+	$(SIM) powerdown --corner ff --at plant=4u --out build/records/powerdown_planted \
 	    | tee build/records/powerdown_planted.txt
 	$(SIM) im3 cell_im3 --corner ss --samples 0 --at vcm=1.14,1.26 --out build/records/vcm_limits \
 	    | tee build/records/vcm_limits.txt

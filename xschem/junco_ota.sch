@@ -119,10 +119,10 @@ C {sky130_fd_pr/res_high_po.sym} 1040 1440 0 0 {name=R5 W=0.35 L=200 model=res_h
 C {devices/lab_pin.sym} 1040 1410 0 0 {name=l160 lab=sns}
 C {devices/lab_pin.sym} 1040 1470 0 0 {name=l161 lab=snsd1}
 C {devices/lab_pin.sym} 1020 1440 0 1 {name=l162 lab=vss}
-T {two units to vss set the 0.8 level shift} 1000 1490 0 0 0.2 0.2 {}
+T {two units to snsb set the 0.8 level shift} 1000 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 1440 0 0 {name=R6 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 1410 0 0 {name=l163 lab=snsd1}
-C {devices/lab_pin.sym} 1560 1470 0 0 {name=l164 lab=vss}
+C {devices/lab_pin.sym} 1560 1470 0 0 {name=l164 lab=snsb}
 C {devices/lab_pin.sym} 1540 1440 0 1 {name=l165 lab=vss}
 T {200 kohm unit} 1520 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 1440 0 0 {name=R8 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
@@ -139,10 +139,10 @@ C {sky130_fd_pr/res_high_po.sym} 3640 1440 0 0 {name=R10 W=0.35 L=200 model=res_
 C {devices/lab_pin.sym} 3640 1410 0 0 {name=l175 lab=ref}
 C {devices/lab_pin.sym} 3640 1470 0 0 {name=l176 lab=refd1}
 C {devices/lab_pin.sym} 3620 1440 0 1 {name=l177 lab=vss}
-T {two units to vss, same ratio as sense} 3600 1490 0 0 0.2 0.2 {}
+T {two units to refb, same ratio as sense} 3600 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4160 1440 0 0 {name=R11 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4160 1410 0 0 {name=l178 lab=refd1}
-C {devices/lab_pin.sym} 4160 1470 0 0 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 4160 1470 0 0 {name=l179 lab=refb}
 C {devices/lab_pin.sym} 4140 1440 0 1 {name=l180 lab=vss}
 T {200 kohm unit} 4120 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 1440 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
@@ -212,6 +212,19 @@ C {devices/lab_pin.sym} 1020 2160 0 1 {name=l221 lab=en}
 C {devices/lab_pin.sym} 1060 2190 0 0 {name=l222 lab=outn}
 C {devices/lab_pin.sym} 1060 2160 0 0 {name=l223 lab=vdd}
 T {holds outn at vcm} 1000 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2160 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2130 0 0 {name=l224 lab=snsb}
+C {devices/lab_pin.sym} 1540 2160 0 1 {name=l225 lab=en}
+C {devices/lab_pin.sym} 1580 2190 0 0 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 1580 2160 0 0 {name=l227 lab=vss}
+T {opens the sense divider, so vcm and the
+held outputs carry no current in power-down} 1520 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2160 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 2130 0 0 {name=l228 lab=refb}
+C {devices/lab_pin.sym} 2060 2160 0 1 {name=l229 lab=en}
+C {devices/lab_pin.sym} 2100 2190 0 0 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 2100 2160 0 0 {name=l231 lab=vss}
+T {opens the reference divider, matched to M21} 2040 2210 0 0 0.2 0.2 {}
 T {Wire loads} 0 2430 0 0 0.35 0.35 {}
 C {devices/capa.sym} 0 2520 0 0 {name=C_wire_outp m=1 value=15f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 2490 0 0 {name=l232 lab=outp}
