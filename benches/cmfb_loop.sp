@@ -27,6 +27,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let high = @vdd[dc]
+* The sweep starts at 1 Hz because the node loops have their first pole
+* near 800 Hz and the margin reading needs a first point near 0 deg.
 set names   = ( node1 node2 node3 replica )
 set drivers = ( cmo1 cmo2 cmo3 rcmo )
 set loads   = ( cmg1 cmg2 cmg3 rcmg )
@@ -42,11 +44,11 @@ foreach code 0 15
     set driver = $drivers[$loop]
     set load = $loads[$loop]
     alter vprobe$loop ac = 1
-    ac dec 20 1k 10g
+    ac dec 20 1 10g
     wrdata {$name}_code{$code}_v.txt v($driver) v($load)
     alter vprobe$loop ac = 0
     alter iprobe$loop ac = 1
-    ac dec 20 1k 10g
+    ac dec 20 1 10g
     wrdata {$name}_code{$code}_i.txt i(vprobe$loop)
     alter iprobe$loop ac = 0
   end

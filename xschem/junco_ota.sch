@@ -187,11 +187,11 @@ T {two n units on vbn, 20 uA, so the wider pair
 keeps the loop crossover and PM of the first cut} 2040 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1800 0 0 {name=C3 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 1770 0 0 {name=l208 lab=outp}
-C {devices/lab_pin.sym} 2600 1830 0 0 {name=l209 lab=cmo}
+C {devices/lab_pin.sym} 2600 1830 0 0 {name=l209 lab=cmg}
 T {Miller, 1.5 pF, holds PM above 58 deg at 10.5 pF} 2560 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 1800 0 0 {name=C4 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 1770 0 0 {name=l210 lab=outn}
-C {devices/lab_pin.sym} 3120 1830 0 0 {name=l211 lab=cmo}
+C {devices/lab_pin.sym} 3120 1830 0 0 {name=l211 lab=cmg}
 T {Miller, matched to C3} 3080 1850 0 0 0.2 0.2 {}
 T {Power-down} 0 2070 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
