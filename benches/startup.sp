@@ -1,4 +1,4 @@
-* JUNCO startup: tail bias from a supply ramp and from enable
+* JUNCO startup: tail bias from a supply ramp, from enable and long enabled
 .include $ROOT/benches/lib/fixture.sp
 .include $ROOT/benches/lib/drive.sp
 .include $ROOT/netlist/junco.spice
@@ -8,11 +8,11 @@
 * at 5 us and rises again at 6 us
 .param rampend = 1u
 vdm     dm     0   0
-ven     en     0   pwl(0 0 {rampend} {vdd} 5u {vdd} 5.001u 0 6u 0 6.001u {vdd})
+ven     en     0   dc 0 pwl(0 0 {rampend} {vdd} 5u {vdd} 5.001u 0 6u 0 6.001u {vdd})
 vauxen  auxen  0   {vdd}
 xf      vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd 0
 +       cmo1 cmo1 cmo2 cmo2 cmo3 cmo3 rcmo rcmo tail tail emirror emirror vaux vbn vbp junco_core
-vdd     vdd    0   pwl(0 0 {rampend} {vdd})
+vdd     vdd    0   dc 0 pwl(0 0 {rampend} {vdd})
 
 * tail current probe: one main tail finger on the tail line
 xprobe  probed tail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1
@@ -24,12 +24,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vprobe)
+
+* ramp and enable segments
 tran 2n 10u 0 2n
-let itail = i(vprobe)
+let itail = -i(vprobe)
 let tramp = 0 * time + 1e-6
 let tenable = 0 * time + 6.0005e-6
 let tdisable = 0 * time + 5e-6
 linearize itail tramp tenable tdisable
 wrdata startup.txt itail tramp tenable tdisable
+
+* Reference level: a separate 20 us run from the enabled operating point,
+* so that a segment that stalls at a wrong level can't match it by chance.
+let high = @vauxen[dc]
+alter vdd dc = $&high
+alter @vdd[pwl] = [ 0 $&high 1 $&high ]
+alter ven dc = $&high
+alter @ven[pwl] = [ 0 $&high 1 $&high ]
+tran 10n 20u 0 10n
+let itail = -i(vprobe)
+linearize itail
+wrdata startup_long.txt itail
 .endc
 .end

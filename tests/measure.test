@@ -43,6 +43,33 @@ proc write_file {name text} {
     return $path
 }
 
+# Files of the two injection runs for a loop gain T, as the post reads them:
+# with the load side at 1 V and the driver side at -T, and the shunt run
+# split equally, the post's formula gives back T.
+proc write_loop_files {name loop} {
+    lassign $loop frequency reals imags
+    set voltages " frequency v(x) v(x) v(y) v(y)\n"
+    set currents " frequency i(vloop) i(vloop)\n"
+    foreach f $frequency re $reals im $imags {
+        lassign [driven_for $re $im] dr di
+        append voltages " $f [expr {-$dr}] [expr {-$di}] 1.0 0.0\n"
+        append currents " $f -0.5 0.0\n"
+    }
+    write_file ${name}_v.txt $voltages
+    write_file ${name}_i.txt $currents
+}
+
+# With split = 1, T = (d - 1) / (d + 3), so d = (1 + 3T) / (1 - T).
+proc driven_for {re im} {
+    set numRe [expr {1.0 + 3.0 * $re}]
+    set numIm [expr {3.0 * $im}]
+    set denRe [expr {1.0 - $re}]
+    set denIm [expr {-$im}]
+    set den2 [expr {$denRe * $denRe + $denIm * $denIm}]
+    return [list [expr {($numRe * $denRe + $numIm * $denIm) / $den2}] \
+                 [expr {($numIm * $denRe - $numRe * $denIm) / $den2}]]
+}
+
 proc run_ngspice {deck} {
     global scratch root
     set text [read [set channel [open [file join $root tests cases $deck]]]]
@@ -118,18 +145,81 @@ test f3db-2 {a response that never falls is refused} -body {
 # loop gain
 # ------------------------------------------------------------------
 
+# loop gain on a log grid from a rational function of f (Hz): gain, and
+# lists of zero and pole frequencies, each factor (1 + jf/fk)
+proc rational_loop {gain zeros poles start stop perDecade} {
+    set frequency {}
+    set reals {}
+    set imags {}
+    set count [expr {int(round(log10($stop / $start) * $perDecade))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set f [expr {$start * pow(10, double($i) / $perDecade)}]
+        set magnitude $gain
+        set phase 0.0
+        foreach zero $zeros {
+            set magnitude [expr {$magnitude * hypot(1.0, $f / $zero)}]
+            set phase [expr {$phase + atan($f / $zero)}]
+        }
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / hypot(1.0, $f / $pole)}]
+            set phase [expr {$phase - atan($f / $pole)}]
+        }
+        lappend frequency $f
+        lappend reals [expr {$magnitude * cos($phase)}]
+        lappend imags [expr {$magnitude * sin($phase)}]
+    }
+    return [list $frequency $reals $imags]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) < $tolerance}
+}
+
 test loop-1 {two-pole loop of known phase margin, 66.16 deg at 144.85 MHz} -body {
     run_ngspice loop_known.sp
     set text [exec tclsh [file join $root tools post.tcl] loop_known $scratch]
     regexp {loop_known_pm_deg = ([-0-9.e+]+)} $text -> margin
     regexp {loop_known_ugf_mhz = ([-0-9.e+]+)} $text -> crossing
-    list [expr {abs($margin - 66.16) < 0.2}] [expr {abs($crossing - 144.85) < 1.0}]
+    regexp {loop_known_encirclements = ([-0-9]+)} $text -> turns
+    list [near $margin 66.16 0.2] [near $crossing 144.85 1.0] $turns [regexp {_gm} $text]
+} -result {1 1 0 0}
+
+# 57.5 / (1 + jf/1 MHz)^3 reaches unity at 3.728 MHz and -224.95 deg, and
+# passes -180 deg at 1.732 MHz with |T| = 57.5/8 (17.13 dB).
+test loop-third {third-order loop past -180 deg above unity reads -44.95 deg} -body {
+    set loop [rational_loop 57.5 {} {1e6 1e6 1e6} 1e3 1e10 50]
+    set stability [measure::phase_margin {*}$loop]
+    lassign [lindex [dict get $stability crossings] 0] f margin
+    list [near [dict get $stability pm] -44.95 0.3] [near [dict get $stability ugf] 3.728e6 0.03e6] \
+         [dict get $stability encirclements] [near $f 1.732e6 0.02e6] [near $margin -17.13 0.1]
+} -result {1 1 1 1 1}
+
+test loop-third-post {the third-order loop fails in the bench post} -body {
+    set loop [rational_loop 57.5 {} {1e6 1e6 1e6} 1e3 1e10 50]
+    write_loop_files loop_known $loop
+    set text [exec tclsh [file join $root tools post.tcl] loop_known $scratch]
+    regexp {loop_known_pm_deg = ([-0-9.e+]+)} $text -> margin
+    regexp {loop_known_gm1_db = ([-0-9.e+]+)} $text -> gain
+    list [near $margin -44.95 0.3] [near $gain -17.13 0.1]
 } -result {1 1}
 
-# A loop that is unstable when opened: |T| = 1e8 Hz / f, its phase rises
-# continuously as 260 deg * f / (f + 3 MHz) and is 252.4 deg, or -107.6 deg,
-# at the 100 MHz crossing.
-test loop-rhp {phase past +180 deg: margin from the nearest odd multiple of 180 deg} -body {
+# 1000 (1 + jf/5 MHz)^3 / ((1 + jf/1 MHz)^4 (1 + jf/1 GHz)^2) passes -180 deg
+# at 1.633 MHz and again at 5.040 MHz with |T| above one, reaches unity at
+# 10.61 MHz with 34.64 deg, and passes -180 deg at 989 MHz 47.77 dB below one.
+test loop-conditional {conditionally stable loop: margins and gain margins} -body {
+    set loop [rational_loop 1000 {5e6 5e6 5e6} {1e6 1e6 1e6 1e6 1e9 1e9} 1e3 1e11 50]
+    set stability [measure::phase_margin {*}$loop]
+    set result [list [near [dict get $stability pm] 34.64 0.3] [dict get $stability encirclements]]
+    foreach crossing [dict get $stability crossings] {f0 gm0} {1.633e6 -38.75 5.040e6 -12.27 989e6 47.77} {
+        lassign $crossing f gm
+        lappend result [near [expr {$f / $f0}] 1.0 0.01] [near $gm $gm0 0.2]
+    }
+    lappend result [near [lindex [measure::worst_gain_margin [dict get $stability crossings]] 1] -12.27 0.2]
+} -result {1 0 1 1 1 1 1 1 1}
+
+# |T| = 1e8 Hz / f with a phase that rises as 260 deg * f / (f + 3 MHz), as
+# a loop with a pole in the right half plane does, is 252.4 deg at unity.
+test loop-rhp {phase rising past +180 deg reads negative and counts back} -body {
     global pi
     set frequency {}
     set reals {}
@@ -142,23 +232,44 @@ test loop-rhp {phase past +180 deg: margin from the nearest odd multiple of 180 
         lappend reals [expr {$magnitude * cos($phase)}]
         lappend imags [expr {$magnitude * sin($phase)}]
     }
-    lassign [measure::phase_margin $frequency $reals $imags] crossing margin
-    list [format %.3g $crossing] [format %.1f $margin]
-} -result {1e+08 72.4}
+    set stability [measure::phase_margin $frequency $reals $imags]
+    list [format %.1f [dict get $stability pm]] [dict get $stability encirclements]
+} -result {-72.4 -1}
 
-test loop-2 {a loop gain of the wrong sign is refused} -body {
+test loop-2 {a first point of positive feedback is refused} -body {
     set frequency {1e3 1e4 1e5 1e6}
     measure::phase_margin $frequency {-100 -90 -10 -0.1} {0 -5 -20 -0.5}
 } -returnCodes error -match glob -result {*not as negative feedback*}
 
 test loop-3 {a loop gain that never reaches one is refused} -body {
     measure::phase_margin {1e3 1e4 1e5} {100 50 20} {0 -10 -30}
-} -returnCodes error -match glob -result {*never falls*}
+} -returnCodes error -match glob -result {*above one at the last point*}
 
 test loop-4 {missing data of one run fails the post} -body {
     file delete [file join $scratch loop_known_i.txt]
     exec tclsh [file join $root tools post.tcl] loop_known $scratch
 } -returnCodes error -match glob -result {*no data file*}
+
+test loop-5 {a garbled loop file fails the post} -body {
+    set loop [rational_loop 57.5 {} {1e6 1e6} 1e3 1e10 20]
+    write_loop_files loop_known $loop
+    set path [file join $scratch loop_known_v.txt]
+    set text [read [set channel [open $path]]]
+    close $channel
+    write_file loop_known_v.txt [regsub {(\n\s*\S+\s+)\S+} $text {\10.5x}]
+    exec tclsh [file join $root tools post.tcl] loop_known $scratch
+} -returnCodes error -match glob -result {*not a number*}
+
+test gm-1 {worst gain margin is the one nearest 0 dB, in both orders} -body {
+    list [measure::worst_gain_margin {{1e6 -12} {1e8 8}}] \
+         [measure::worst_gain_margin {{1e8 8} {1e6 -12}}] \
+         [measure::worst_gain_margin {{1e6 12} {1e8 -8}}] \
+         [measure::worst_gain_margin {{1e8 -8} {1e6 12}}]
+} -result {{1e8 8} {1e8 8} {1e8 -8} {1e8 -8}}
+
+test gm-2 {no phase crossing gives no gain margin} -body {
+    measure::worst_gain_margin {}
+} -returnCodes error -match glob -result {*no phase crossing*}
 
 # ------------------------------------------------------------------
 # worst cases
@@ -223,7 +334,7 @@ test settle-late {a tone still settling at the end is refused} -body {
     measure::settle_time $time $values 1e6 0.0 0.01
 } -returnCodes error -match glob -result {*still*}
 
-test level-1 {exponential approach reaches 1 % at tau*ln(100)} -body {
+test level-1 {exponential approach reaches 1 % of the reference at tau*ln(100)} -body {
     set time {}
     set values {}
     for {set i 0} {$i < 3000} {incr i} {
@@ -231,9 +342,120 @@ test level-1 {exponential approach reaches 1 % at tau*ln(100)} -body {
         lappend time $t
         lappend values [expr {$t < 0.1e-6 ? 0.0 : 2e-4 * (1 - exp(-($t - 0.1e-6) / 0.2e-6))}]
     }
-    set settle [measure::settle_level $time $values 0.1e-6 0.01]
+    set settle [measure::settle_level $time $values 0.1e-6 2e-4 0.01]
     expr {abs($settle - 0.2e-6 * log(100)) < 0.01e-6}
 } -result 1
+
+test level-2 {a level that stalls 5 % low never settles to the reference} -body {
+    set time {}
+    set values {}
+    for {set i 0} {$i < 3000} {incr i} {
+        lappend time [expr {$i * 1e-9}]
+        lappend values 1.9e-4
+    }
+    measure::settle_level $time $values 0.0 2e-4 0.01
+} -returnCodes error -match glob -result {*still outside the band*}
+
+# ------------------------------------------------------------------
+# steps and kicks
+# ------------------------------------------------------------------
+
+# unit step response of a second-order loop, natural frequency omega
+proc second_order {t zeta omega} {
+    if {$t <= 0} {
+        return 0.0
+    }
+    set root [expr {sqrt(1.0 - $zeta * $zeta)}]
+    set damped [expr {$omega * $root}]
+    return [expr {1.0 - exp(-$zeta * $omega * $t) * (cos($damped * $t) + $zeta / $root * sin($damped * $t))}]
+}
+
+# zeta 0 stands for a first-order response with tau = 20 ns
+proc response {t zeta} {
+    global pi
+    if {$zeta == 0} {
+        return [expr {$t <= 0 ? 0.0 : 1.0 - exp(-$t / 20e-9)}]
+    }
+    return [second_order $t $zeta [expr {2 * $pi * 10e6}]]
+}
+
+# 5 mV kick that ramps up over 21 ns from start and is then released
+proc kick_level {start zeta t} {
+    set end [expr {$start + 21e-9}]
+    if {$t < $start} {
+        return 0.0
+    } elseif {$t < $end} {
+        return [expr {5e-3 * ($t - $start) / 21e-9}]
+    }
+    return [expr {5e-3 * (1.0 - [response [expr {$t - $end}] $zeta])}]
+}
+
+proc step_level {start zeta t} {
+    return [expr {10e-3 * [response [expr {$t - $start}] $zeta]}]
+}
+
+proc sampled {command start stop} {
+    set time {}
+    set values {}
+    for {set i 0} {$i < int(round($stop / 1e-9))} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend time $t
+        lappend values [expr {1.2 + [{*}$command $t]}]
+    }
+    return [list $time $values]
+}
+
+test step-1 {second-order step, zeta 0.5, overshoots 16.30 %} -body {
+    lassign [sampled {step_level 1e-6 0.5} 0 2e-6] time values
+    set response [measure::step_response $time $values 1e-6 2e-6 100e-9 0.02]
+    list [near [dict get $response overshoot] 16.30 0.1] [near [dict get $response final] 1.21 1e-6]
+} -result {1 1}
+
+test step-2 {first-order step reads 0 % and settles to 2 % at tau*ln(50)} -body {
+    lassign [sampled {step_level 1e-6 0} 0 2e-6] time values
+    set response [measure::step_response $time $values 1e-6 2e-6 100e-9 0.02]
+    list [format %.3f [dict get $response overshoot]] [near [dict get $response settle] [expr {20e-9 * log(50)}] 0.5e-9]
+} -result {0.000 1}
+
+test step-3 {a step still moving at the end is refused} -body {
+    lassign [sampled {step_level 1e-6 0} 0 1.1e-6] time values
+    measure::step_response $time $values 1e-6 1.1e-6 40e-9 0.02
+} -returnCodes error -match glob -result {*still moving*}
+
+test kick-1 {kick released as a second-order loop, zeta 0.5, overshoots 16.30 %} -body {
+    lassign [sampled {kick_level 1e-6 0.5} 0 2e-6] time values
+    set response [measure::kick_response $time $values 1e-6 21e-9 2e-6 100e-9 0.02]
+    near [dict get $response overshoot] 16.30 0.1
+} -result 1
+
+test kick-2 {kick released first-order reads 0 % and settles 21 ns + tau*ln(50) after it starts} -body {
+    lassign [sampled {kick_level 1e-6 0} 0 2e-6] time values
+    set response [measure::kick_response $time $values 1e-6 21e-9 2e-6 100e-9 0.02]
+    list [format %.3f [dict get $response overshoot]] [near [dict get $response settle] [expr {21e-9 + 20e-9 * log(50)}] 0.5e-9]
+} -result {0.000 1}
+
+# 5 mV kick whose end pulls the level 3 mV below the baseline within 2 ns,
+# from where a loop with zeta 0.6 returns with 9.48 % overshoot.
+proc dipped_kick {start t} {
+    set end [expr {$start + 21e-9}]
+    if {$t < $end} {
+        return [kick_level $start 0.6 $t]
+    } elseif {$t < $end + 2e-9} {
+        return [expr {5e-3 - 8e-3 * ($t - $end) / 2e-9}]
+    }
+    return [expr {-3e-3 * (1.0 - [response [expr {$t - $end - 2e-9}] 0.6])}]
+}
+
+test kick-dip {kick that ends in a dip overshoots on the return from the dip, 9.48 %} -body {
+    lassign [sampled {dipped_kick 1e-6} 0 2e-6] time values
+    set response [measure::kick_response $time $values 1e-6 21e-9 2e-6 100e-9 0.02]
+    near [dict get $response overshoot] 9.48 0.1
+} -result 1
+
+test kick-3 {a kick that leaves the level moved is refused} -body {
+    lassign [sampled {step_level 1e-6 0} 0 2e-6] time values
+    measure::kick_response $time $values 1e-6 21e-9 2e-6 100e-9 0.02
+} -returnCodes error -match glob -result {*still outside the band*}
 
 # ------------------------------------------------------------------
 # data files
@@ -315,34 +537,112 @@ test post-cell-2 {a missing run fails the post} -body {
 } -returnCodes error -match glob -result {*no data file*}
 
 # Tail current after a ramp that ends halfway up at 1 us (1 % after
-# tau*ln(50)) and after an enable at 6 us (1 % after tau*ln(100)).
-proc startup_table {tauRamp tauEnable} {
-    set text " time itail tramp tenable tdisable\n"
+# tau*ln(50)) and after an enable at 6 us (1 % after tau*ln(100)), each
+# segment ending at its level times 200 uA; the long run sits at 200 uA.
+proc startup_table {tauRamp tauEnable {rampLevel 1.0} {enableLevel 1.0} {columns {itail tramp tenable tdisable}}} {
+    set text " time $columns\n"
     for {set i 0} {$i < 10000} {incr i} {
         set t [expr {$i * 1e-9}]
         if {$t < 1e-6} {
             set current [expr {1e-4 * $t / 1e-6}]
         } elseif {$t < 5e-6} {
-            set current [expr {2e-4 - 1e-4 * exp(-($t - 1e-6) / $tauRamp)}]
+            set current [expr {2e-4 * $rampLevel - 1e-4 * exp(-($t - 1e-6) / $tauRamp)}]
         } elseif {$t < 6e-6} {
             set current 0.0
         } else {
-            set current [expr {2e-4 * (1 - exp(-($t - 6e-6) / $tauEnable))}]
+            set current [expr {2e-4 * $enableLevel * (1 - exp(-($t - 6e-6) / $tauEnable))}]
         }
-        append text " $t $current 1e-6 6e-6 5e-6\n"
+        set row [dict create itail $current tramp 1e-6 tenable 6e-6 tdisable 5e-6]
+        append text " $t"
+        foreach column $columns {
+            append text " [dict get $row $column]"
+        }
+        append text "\n"
     }
     write_file startup.txt $text
+
+    set text " time itail\n"
+    for {set i 0} {$i <= 2000} {incr i} {
+        append text " [expr {$i * 10e-9}] 2e-4\n"
+    }
+    write_file startup_long.txt $text
+}
+
+proc post_startup_run {} {
+    global scratch root
+    exec tclsh [file join $root tools post.tcl] startup $scratch
 }
 
 foreach {tauRamp tauEnable worst} {0.1e-6 0.3e-6 1.382 0.3e-6 0.1e-6 1.174} {
     test post-startup-$tauRamp "the slower segment sets settle_us, ramp tau $tauRamp" -body {
-        global scratch root
         startup_table $tauRamp $tauEnable
-        set text [exec tclsh [file join $root tools post.tcl] startup $scratch]
+        set text [post_startup_run]
         regexp {settle_us = ([-0-9.e+]+)} $text -> settle
-        expr {abs($settle - $worst) < 0.01}
-    } -result 1
+        regexp {itail_ref_ua = ([-0-9.e+]+)} $text -> reference
+        list [near $settle $worst 0.01] [near $reference 200 1e-6]
+    } -result {1 1}
 }
+
+test post-startup-low {a segment that settles flat 5 % low fails} -body {
+    startup_table 0.1e-6 0.1e-6 1.0 0.95
+    post_startup_run
+} -returnCodes error -match glob -result {*enable segment ends -5.00 % from the long run*}
+
+test post-startup-apart {segments each within 1 % of the long run but 1.6 % apart fail} -body {
+    startup_table 0.1e-6 0.1e-6 1.008 0.992
+    post_startup_run
+} -returnCodes error -match glob -result {*ramp and enable segments differ by +1.61 %*}
+
+test post-startup-column {a missing column fails} -body {
+    startup_table 0.1e-6 0.1e-6 1.0 1.0 {itail tramp tdisable}
+    post_startup_run
+} -returnCodes error -match glob -result {*no vector tenable*}
+
+test post-startup-long {a missing long run fails} -body {
+    global scratch
+    startup_table 0.1e-6 0.1e-6
+    file delete [file join $scratch startup_long.txt]
+    post_startup_run
+} -returnCodes error -match glob -result {*no data file*}
+
+# Common mode of three nodes: 5 mV kicks into nodes 1, 2 and 3 at 2.5, 3.0
+# and 3.5 us, a 10 mV step of all three at 4.0 us, on a 1 ns grid.
+proc cm_level {zeta node t} {
+    set kick [kick_level [expr {2.0e-6 + 0.5e-6 * $node}] $zeta $t]
+    return [expr {$kick + [step_level 4e-6 $zeta $t]}]
+}
+
+proc cm_table {code zeta} {
+    set text " time cm1 cm2 cm3 tkick1 tkick2 tkick3 wkick tstep\n"
+    for {set i 0} {$i < 4800} {incr i} {
+        set t [expr {$i * 1e-9}]
+        append text " $t"
+        foreach node {1 2 3} {
+            append text " [expr {1.2 + [cm_level $zeta $node $t]}]"
+        }
+        append text " 2.5e-6 3.0e-6 3.5e-6 21e-9 4.0e-6\n"
+    }
+    write_file cm_step_code$code.txt $text
+}
+
+foreach {zeta0 zeta15} {0.5 0.7 0.7 0.5} {
+    test post-cm-$zeta0 "worst overshoot of both codes, zeta $zeta0 at code 0 and $zeta15 at code 15" -body {
+        global scratch root
+        cm_table 0 $zeta0
+        cm_table 15 $zeta15
+        set text [exec tclsh [file join $root tools post.tcl] cm_step $scratch]
+        regexp {\novershoot_pct = ([-0-9.e+]+)} $text -> worst
+        regexp {kick2_code15_overshoot_pct = ([-0-9.e+]+)} $text -> kick
+        set expected [expr {100 * exp(-acos(-1) * $zeta15 / sqrt(1 - $zeta15 * $zeta15))}]
+        list [near $worst 16.30 0.1] [near $kick $expected 0.1]
+    } -result {1 1}
+}
+
+test post-cm-missing {a missing code run fails the post} -body {
+    global scratch root
+    file delete [file join $scratch cm_step_code15.txt]
+    exec tclsh [file join $root tools post.tcl] cm_step $scratch
+} -returnCodes error -match glob -result {*no data file*}
 
 # ------------------------------------------------------------------
 # summary

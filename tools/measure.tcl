@@ -202,46 +202,117 @@ proc measure::divide {aRe aIm bRe bIm} {
     return [list $re $im]
 }
 
-# Unity-gain frequency and phase margin of a negative-feedback loop gain T,
-# taken so that the loop closes as 1/(1+T): T is near 0 deg where it is large.
-# The phase is followed continuously from the first point.
+# Stability of a loop gain T that closes as 1/(1+T), from its unwrapped
+# phase. The first point must be negative feedback with |T| above one. The
+# result holds the unity crossing with the lowest margin 180 - |phase| (ugf,
+# pm), the gain margin at every odd multiple of 180 deg (crossings, as
+# frequency and dB pairs) and the net clockwise encirclements of -1 over
+# positive frequencies.
+#
+# The reading assumes a T that is stable when opened. A T with a pole in the
+# right half plane (a local positive loop left by the break) can belong to a
+# stable closed loop and still read a negative margin, so such a loop must
+# be broken at another point.
 proc measure::phase_margin {frequency reals imags} {
     variable pi
-    set first [expr {hypot([lindex $reals 0], [lindex $imags 0])}]
-    if {$first <= 1.0} {
-        error "measure: loop gain [format %.3g $first] is below one at the first point"
+    set count [llength $frequency]
+    if {$count < 2 || [llength $reals] != $count || [llength $imags] != $count} {
+        error "measure: loop gain needs equal frequency, real and imaginary lists of two or more points"
     }
+
+    # unwrapped phase and level
+    set phases {}
+    set levels {}
     set previous {}
-    set previousF {}
-    foreach f $frequency re $reals im $imags {
+    foreach re $reals im $imags {
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude <= 0} {
+            error "measure: loop gain is zero at one point"
+        }
         set phase [expr {atan2($im, $re) * 180.0 / $pi}]
-        if {$previous eq {}} {
-            if {abs($phase) > 90.0} {
-                error "measure: loop gain starts at [format %.0f $phase] deg, not as negative feedback"
-            }
-        } else {
-            while {$phase - $previous > 180.0} {
-                set phase [expr {$phase - 360.0}]
-            }
-            while {$phase - $previous < -180.0} {
-                set phase [expr {$phase + 360.0}]
-            }
+        if {$previous ne {}} {
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
         }
-        set level [expr {20.0 * log10(hypot($re, $im))}]
-        if {$previousF ne {} && $level <= 0.0} {
-            set share [expr {$previousLevel / ($previousLevel - $level)}]
-            set crossing [expr {exp(log($previousF) + $share * (log($f) - log($previousF)))}]
-            set phaseAt [expr {$previous + $share * ($phase - $previous)}]
-            # distance to the nearest odd multiple of 180 deg, which also
-            # holds for a loop that is unstable when opened
-            set wrapped [expr {$phaseAt - 360.0 * round($phaseAt / 360.0)}]
-            return [list $crossing [expr {180.0 - abs($wrapped)}]]
-        }
+        lappend phases $phase
+        lappend levels [expr {20.0 * log10($magnitude)}]
         set previous $phase
-        set previousF $f
-        set previousLevel $level
     }
-    error "measure: loop gain never falls to one"
+    if {[lindex $levels 0] <= 0} {
+        error "measure: loop gain [format %.3g [expr {pow(10, [lindex $levels 0] / 20.0)}]] is below one at the first point"
+    }
+    if {abs([lindex $phases 0]) >= 90.0} {
+        error "measure: loop gain starts at [format %.0f [lindex $phases 0]] deg, not as negative feedback"
+    }
+    if {[lindex $levels end] >= 0} {
+        error "measure: loop gain is above one at the last point"
+    }
+
+    set unity {}
+    set crossings {}
+    set encirclements 0
+    for {set i 1} {$i < $count} {incr i} {
+        set f0 [lindex $frequency [expr {$i - 1}]]
+        set f1 [lindex $frequency $i]
+        set p0 [lindex $phases [expr {$i - 1}]]
+        set p1 [lindex $phases $i]
+        set l0 [lindex $levels [expr {$i - 1}]]
+        set l1 [lindex $levels $i]
+
+        # unity crossings, either way
+        if {($l0 > 0) != ($l1 > 0)} {
+            set share [expr {$l0 / ($l0 - $l1)}]
+            lappend unity [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}] \
+                          [expr {$p0 + $share * ($p1 - $p0)}]
+        }
+
+        # odd multiples of 180 deg passed between the two points
+        set sheet0 [expr {int(floor(($p0 + 180.0) / 360.0))}]
+        set sheet1 [expr {int(floor(($p1 + 180.0) / 360.0))}]
+        set direction [expr {$sheet1 > $sheet0 ? 1 : -1}]
+        for {set sheet $sheet0} {$sheet != $sheet1} {incr sheet $direction} {
+            set boundary [expr {360.0 * ($direction > 0 ? $sheet + 1 : $sheet) - 180.0}]
+            set share [expr {($boundary - $p0) / ($p1 - $p0)}]
+            set f [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+            set level [expr {$l0 + $share * ($l1 - $l0)}]
+            lappend crossings [list $f [expr {-$level}]]
+            # falling phase passes the -1 ray clockwise
+            if {$level > 0} {
+                incr encirclements [expr {-$direction}]
+            }
+        }
+    }
+
+    set ugf {}
+    foreach {f phase} $unity {
+        set margin [expr {180.0 - abs($phase)}]
+        if {$ugf eq {} || $margin < $pm} {
+            set ugf $f
+            set pm $margin
+        }
+    }
+    # Every stretch of |T| above one starts at the first point or at a unity
+    # crossing, so an encirclement always leaves some unity crossing beyond
+    # 180 deg, and pm is then negative.
+    return [dict create ugf $ugf pm $pm crossings $crossings encirclements $encirclements]
+}
+
+# Gain margin nearest 0 dB, sign kept, from {frequency gain_margin_db} pairs.
+# A negative margin is a gain reduction that would close the loop unstable.
+proc measure::worst_gain_margin {crossings} {
+    if {[llength $crossings] == 0} {
+        error "measure: no phase crossing to take a gain margin from"
+    }
+    set worst {}
+    foreach crossing $crossings {
+        lassign $crossing f margin
+        if {![string is double -strict $margin]} {
+            error "measure: gain margin '$margin' is not a number"
+        }
+        if {$worst eq {} || abs($margin) < abs([lindex $worst 1])} {
+            set worst [list $f $margin]
+        }
+    }
+    return $worst
 }
 
 # ------------------------------------------------------------------
@@ -370,13 +441,20 @@ proc measure::settle_time {time values frequency start tolerance} {
 # Time at which values last leave final * (1 +/- tolerance) after start,
 # interpolated back into the band; start itself where they never leave.
 proc measure::last_exit {time values final start tolerance} {
+    return [last_exit_band $time $values $final [expr {abs($final) * $tolerance}] $start]
+}
+
+proc measure::last_exit_band {time values center halfwidth start} {
     set count [llength $time]
+    if {$halfwidth <= 0} {
+        error "measure: settling band has no width"
+    }
     set outside -1
     for {set i 0} {$i < $count} {incr i} {
         if {[lindex $time $i] < $start} {
             continue
         }
-        if {abs([lindex $values $i] / $final - 1.0) > $tolerance} {
+        if {abs([lindex $values $i] - $center) > $halfwidth} {
             set outside $i
         }
     }
@@ -387,23 +465,155 @@ proc measure::last_exit {time values final start tolerance} {
         error "measure: still outside the band at the end of the run"
     }
     set next [expr {$outside + 1}]
-    set before [expr {abs([lindex $values $outside] / $final - 1.0)}]
-    set after [expr {abs([lindex $values $next] / $final - 1.0)}]
-    set share [expr {($before - $tolerance) / ($before - $after)}]
+    set before [expr {abs([lindex $values $outside] - $center)}]
+    set after [expr {abs([lindex $values $next] - $center)}]
+    set share [expr {($before - $halfwidth) / ($before - $after)}]
     set t0 [lindex $time $outside]
     return [expr {$t0 + $share * ([lindex $time $next] - $t0)}]
 }
 
 # Time after start at which a settling quantity last leaves the band
-# final * (1 +/- tolerance), its final value taken at the last sample.
-proc measure::settle_level {time values start tolerance} {
+# reference * (1 +/- tolerance). The reference comes from elsewhere, never
+# from the same record, so a level that stalls off target can't pass.
+proc measure::settle_level {time values start reference tolerance} {
     set count [llength $time]
     if {$count != [llength $values] || $count < 8} {
         error "measure: settle_level needs equal time and value lists of 8 or more points"
     }
-    set final [lindex $values end]
-    if {$final == 0} {
-        error "measure: final value is zero"
+    if {$reference == 0} {
+        error "measure: reference level is zero"
     }
-    return [expr {[last_exit $time $values $final $start $tolerance] - $start}]
+    return [expr {[last_exit $time $values $reference $start $tolerance] - $start}]
+}
+
+# ------------------------------------------------------------------
+# levels and steps
+# ------------------------------------------------------------------
+
+# Samples with from <= t < to.
+proc measure::slice {time values from to} {
+    set t {}
+    set v {}
+    foreach x $time y $values {
+        if {$x >= $from && $x < $to} {
+            lappend t $x
+            lappend v $y
+        }
+    }
+    return [list $t $v]
+}
+
+# Time average over [from, to), trapezoidal.
+proc measure::average {time values from to} {
+    lassign [slice $time $values $from $to] t v
+    if {[llength $t] < 4} {
+        error "measure: fewer than four samples between $from and $to"
+    }
+    set area 0.0
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set j [expr {$i - 1}]
+        set area [expr {$area + 0.5 * ([lindex $v $i] + [lindex $v $j]) * ([lindex $t $i] - [lindex $t $j])}]
+    }
+    set span [expr {[lindex $t end] - [lindex $t 0]}]
+    if {$span <= 0} {
+        error "measure: no time span between $from and $to"
+    }
+    return [expr {$area / $span}]
+}
+
+# Percent by which values go past final, in the direction from initial to
+# final, at or after from; zero for a monotonic approach.
+proc measure::overshoot {time values from initial final} {
+    set size [expr {double($final - $initial)}]
+    if {$size == 0} {
+        error "measure: step has no size"
+    }
+    set most 0.0
+    set seen 0
+    foreach t $time v $values {
+        if {$t < $from} {
+            continue
+        }
+        incr seen
+        set most [expr {max($most, ($v - $final) / $size)}]
+    }
+    if {$seen < 2} {
+        error "measure: no samples after $from"
+    }
+    return [expr {100.0 * $most}]
+}
+
+# Step at start in a record up to stop. The initial level is the average of
+# the window before start, the final one that of the window before stop, and
+# the window ahead of that must agree with it within a quarter of the band.
+proc measure::step_response {time values start stop window tolerance} {
+    lassign [slice $time $values [expr {$start - $window}] $stop] t v
+    set initial [average $t $v [expr {$start - $window}] $start]
+    set final [average $t $v [expr {$stop - $window}] $stop]
+    set earlier [average $t $v [expr {$stop - 2 * $window}] [expr {$stop - $window}]]
+    set halfwidth [expr {$tolerance * abs($final - $initial)}]
+    if {abs($earlier - $final) > 0.25 * $halfwidth} {
+        error "measure: step at $start is still moving at $stop"
+    }
+    set settle [expr {[last_exit_band $t $v $final $halfwidth $start] - $start}]
+    return [dict create initial $initial final $final settle $settle \
+                overshoot [overshoot $t $v $start $initial $final]]
+}
+
+# Current kick from start to start + width, after which the level must
+# return to that of the window before start. The settling band is tolerance
+# times the largest excursion from start on.
+#
+# A kick longer than the loop's response ends in a step of its own: the
+# correction that the loop built up pulls the level through the baseline
+# once the current stops. The overshoot is therefore taken on the return
+# from the largest dip past the baseline after the kick, or, where there is
+# no dip wider than the band, from the largest excursion after the kick. For
+# a second-order loop either reads as its step overshoot.
+proc measure::kick_response {time values start width stop window tolerance} {
+    lassign [slice $time $values [expr {$start - $window}] $stop] t v
+    set baseline [average $t $v [expr {$start - $window}] $start]
+    set end [expr {$start + $width}]
+
+    set peak $baseline
+    foreach x $t y $v {
+        if {$x >= $start && abs($y - $baseline) > abs($peak - $baseline)} {
+            set peak $y
+        }
+    }
+    if {$peak == $baseline} {
+        error "measure: no excursion after the kick at $start"
+    }
+    set side [expr {$peak > $baseline ? 1.0 : -1.0}]
+    set halfwidth [expr {$tolerance * abs($peak - $baseline)}]
+
+    # release point: the dip, else the excursion left at the end of the kick
+    set dip 0.0
+    set rise 0.0
+    foreach x $t y $v {
+        if {$x < $end} {
+            continue
+        }
+        set excursion [expr {($y - $baseline) * $side}]
+        if {$excursion < $dip} {
+            set dip $excursion
+            set dipTime $x
+        } elseif {$excursion > $rise} {
+            set rise $excursion
+            set riseTime $x
+        }
+    }
+    if {-$dip > $halfwidth} {
+        set release $dipTime
+        set extreme [expr {$baseline + $side * $dip}]
+    } elseif {$rise > 0} {
+        set release $riseTime
+        set extreme [expr {$baseline + $side * $rise}]
+    } else {
+        error "measure: no excursion after the end of the kick at $start"
+    }
+
+    set settle [expr {[last_exit_band $t $v $baseline $halfwidth $start] - $start}]
+    return [dict create baseline $baseline peak $peak settle $settle \
+                overshoot [overshoot $t $v $release $extreme $baseline]]
 }

@@ -66,8 +66,9 @@ proc post_wake {} {
 # start-up
 # ------------------------------------------------------------------
 
-# One run: a supply ramp that ends at tramp, enable low at tdisable and
-# high again at tenable. Each segment settles against its own last sample.
+# startup.txt: a supply ramp that ends at tramp with enable tied high, enable
+# low at tdisable and high again at tenable. startup_long.txt: a separate
+# enabled run, whose last microsecond sets the reference level.
 proc post_startup {} {
     set table [data startup.txt]
     set time [measure::scale $table]
@@ -75,23 +76,49 @@ proc post_startup {} {
     set ramp [lindex [measure::column $table tramp] 0]
     set disable [lindex [measure::column $table tdisable] 0]
     set enable [lindex [measure::column $table tenable] 0]
-    if {!($ramp < $disable && $disable < $enable)} {
+    set end [lindex $time end]
+    if {!($ramp < $disable && $disable < $enable && $enable < $end)} {
         error "startup events out of order"
     }
 
-    set segments [dict create ramp [list $ramp $disable] enable [list $enable 1e9]]
+    set long [data startup_long.txt]
+    set longTime [measure::scale $long]
+    set longEnd [lindex $longTime end]
+    set reference [measure::average $longTime [measure::column $long itail] \
+                       [expr {$longEnd - 1e-6}] [expr {$longEnd + 1e-12}]]
+    if {$reference <= 0} {
+        error "no tail current in the long enabled run"
+    }
+    figure itail_ref_ua [expr {$reference * 1e6}]
+
+    # final level of each segment, averaged over its last 0.5 us
+    set segments [dict create ramp [list $ramp $disable] enable [list $enable [expr {$end + 1e-12}]]]
+    set failures {}
+    dict for {run span} $segments {
+        lassign $span from to
+        set final [measure::average $time $current [expr {$to - 0.5e-6}] $to]
+        dict set finals $run $final
+        set deviation [expr {100.0 * ($final / $reference - 1.0)}]
+        figure itail_${run}_ua [expr {$final * 1e6}]
+        figure level_${run}_pct $deviation
+        if {abs($deviation) > 1.0} {
+            lappend failures "the $run segment ends [format %+.2f $deviation] % from the long run"
+        }
+    }
+    set disagreement [expr {100.0 * ([dict get $finals ramp] / [dict get $finals enable] - 1.0)}]
+    figure level_ramp_enable_pct $disagreement
+    if {abs($disagreement) > 1.0} {
+        lappend failures "the ramp and enable segments differ by [format %+.2f $disagreement] %"
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures {; }]
+    }
+
     set times {}
     dict for {run span} $segments {
         lassign $span from to
-        set t {}
-        set i {}
-        foreach x $time y $current {
-            if {$x >= $from && $x < $to} {
-                lappend t $x
-                lappend i $y
-            }
-        }
-        set settle [measure::settle_level $t $i $from 0.01]
+        lassign [measure::slice $time $current $from $to] t i
+        set settle [measure::settle_level $t $i $from $reference 0.01]
         figure settle_${run}_us [expr {$settle * 1e6}]
         dict set times $run $settle
     }
@@ -100,20 +127,76 @@ proc post_startup {} {
 }
 
 # ------------------------------------------------------------------
+# common-mode steps
+# ------------------------------------------------------------------
+
+# cm_step_codeK.txt: common mode of nodes 1 to 3, a kick of length wkick
+# into node k at tkickk and a vcm step at tstep, in that order, the step to
+# the end of the run.
+proc post_cm_step {} {
+    set window 100e-9
+    set overshoots {}
+    set settles {}
+    foreach code {0 15} {
+        set table [data cm_step_code$code.txt]
+        set time [measure::scale $table]
+        set events {}
+        foreach column {tkick1 tkick2 tkick3 tstep} {
+            lappend events [lindex [measure::column $table $column] 0]
+        }
+        lappend events [expr {[lindex $time end] + 1e-12}]
+        for {set k 0} {$k < 4} {incr k} {
+            if {!([lindex $events $k] < [lindex $events [expr {$k + 1}]])} {
+                error "cm_step events out of order at code $code"
+            }
+        }
+
+        set width [lindex [measure::column $table wkick] 0]
+
+        set runs {}
+        foreach node {1 2 3} {
+            lappend runs kick${node}_code$code cm$node [expr {$node - 1}]
+        }
+        foreach node {1 2 3} {
+            lappend runs step_node${node}_code$code cm$node 3
+        }
+        foreach {name column index} $runs {
+            set start [lindex $events $index]
+            set stop [lindex $events [expr {$index + 1}]]
+            set values [measure::column $table $column]
+            if {$index < 3} {
+                set response [measure::kick_response $time $values $start $width $stop $window 0.02]
+            } else {
+                set response [measure::step_response $time $values $start $stop $window 0.02]
+            }
+            figure ${name}_overshoot_pct [dict get $response overshoot]
+            figure ${name}_settle_ns [expr {[dict get $response settle] * 1e9}]
+            dict set overshoots $name [dict get $response overshoot]
+            dict set settles $name [dict get $response settle]
+        }
+    }
+    figure overshoot_pct [lindex [measure::highest $overshoots] 1]
+    figure settle_ns [expr {[lindex [measure::highest $settles] 1] * 1e9}]
+}
+
+# ------------------------------------------------------------------
 # loops
 # ------------------------------------------------------------------
 
-# Phase margin of one loop from its two injection runs: NAME_v.txt holds
-# v(x) and v(y) of the driver and load sides, NAME_i.txt the series
-# source's current with the shunt source driving.
-proc loop_margin {name} {
+# Loop gain of one loop from its two injection runs: NAME_v.txt holds v(x)
+# and v(y) of the driver and load sides, NAME_i.txt the series source's
+# current with the shunt source driving.
+proc loop_response {name} {
     set voltages [data ${name}_v.txt]
     set currents [data ${name}_i.txt]
     set frequency [measure::scale $voltages]
-    if {[llength $frequency] != [llength [measure::scale $currents]]} {
+    if {$frequency ne [measure::scale $currents]} {
         error "post: the two runs of loop $name have different sweeps"
     }
     set names [dict get $voltages names]
+    if {[llength $names] != 5 || [llength [dict get $currents names]] != 3} {
+        error "post: loop $name needs two complex voltages and one complex current"
+    }
     set driver [lindex $names 1]
     set load [lindex $names 3]
     set branch [lindex [dict get $currents names] 1]
@@ -148,16 +231,44 @@ proc loop_margin {name} {
         lappend tRe $re
         lappend tIm $im
     }
-    return [measure::phase_margin $frequency $tRe $tIm]
+    return [list $frequency $tRe $tIm]
 }
 
+# Figures of one loop; returns its phase margin.
+proc loop_margin {name} {
+    set stability [measure::phase_margin {*}[loop_response $name]]
+    set crossings [dict get $stability crossings]
+    set index 0
+    foreach crossing $crossings {
+        lassign $crossing f margin
+        incr index
+        figure ${name}_gm${index}_db $margin
+        figure ${name}_gm${index}_mhz [expr {$f / 1e6}]
+    }
+    if {[llength $crossings] > 0} {
+        figure ${name}_gm_db [lindex [measure::worst_gain_margin $crossings] 1]
+    }
+    figure ${name}_encirclements [dict get $stability encirclements]
+    figure ${name}_ugf_mhz [expr {[dict get $stability ugf] / 1e6}]
+    figure ${name}_pm_deg [dict get $stability pm]
+    return [dict get $stability pm]
+}
+
+# Every loop is read before a failure is raised, so that the log holds the
+# figures of the others.
 proc post_loops {names {worstName pm_deg}} {
     set margins {}
+    set failures {}
     foreach name $names {
-        lassign [loop_margin $name] crossing margin
-        figure ${name}_ugf_mhz [expr {$crossing / 1e6}]
-        figure ${name}_pm_deg $margin
+        if {[catch {loop_margin $name} margin]} {
+            puts stderr "post: loop $name: $margin"
+            lappend failures $name
+            continue
+        }
         dict set margins $name $margin
+    }
+    if {[llength $failures] > 0} {
+        error "no margin for [join $failures {, }]"
     }
     lassign [measure::lowest $margins] worst value
     figure $worstName $value
