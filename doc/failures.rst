@@ -208,6 +208,49 @@ the README gives the present figures with their run.
    was probed on nets that do not exist. The bench now takes the names
    from lists indexed by the loop number.
 
+5.9 Loop margin read modulo 360 deg
+   The margin was read as 180 deg minus the wrapped phase at unity, which
+   passes an unstable loop: T = 57.5/(1 + s/p)^3 reaches unity at -225 deg
+   and read +45 deg. The same reading passed the node CMFB loops of 5.3.
+   With the Miller capacitors C3 and C4 from the outputs to cmo, the loop
+   broken between cmo and cmg kept a local positive loop through the CMFB
+   amplifier, C3, C4 and the output node, so its T had a pole in the right
+   half plane. Its phase rose through +180 deg with |T| 28 to 36 dB above
+   one, and the nodes read 62.0 to 80.5 deg at tt, or -62.0 to -80.5 deg
+   with the phase unwrapped. The phase is now unwrapped from the first
+   point, the margin is 180 deg minus its magnitude at unity, and the gain
+   margin at every odd multiple of 180 deg and the count of encirclements of
+   -1 are printed. This replaces the reading of 5.3. C3 and C4 now go from
+   the outputs to cmg. In the closed filter cmo and cmg are one net, so the
+   circuit is unchanged, while the broken loop keeps only the local loop
+   through the load pfets, which is negative feedback. The sweep starts at
+   1 Hz, where every loop reads within 0.1 deg of 0. The worst node loop is
+   node 3 at code 15 with 53.5, 54.3 and 54.8 deg at tt, ss and ff, no loop
+   passes 180 deg above unity, and the smallest gain margin is 16.9 dB
+   (``signoff sim signoff/junco.toml cmfb_loop --corner tt,ss,ff -j 2``).
+
+5.10 Start-up settled against its own last sample
+   Each start-up segment settled against its own last sample, so a bias
+   that latched at a wrong level read as fast. The testbench now adds a
+   separate 20 us run from the enabled operating point. The final level of
+   each segment (the average of its last 0.5 us) must lie within 1 % of that
+   run's last microsecond and of the other segment, and the settling time is
+   taken against the long run. The three levels agree within 0.0001 % at
+   tt, ss and ff (45.14, 32.10 and 71.26 uA), and start-up reads 0.61, 0.75
+   and 1.27 us (``signoff sim signoff/junco.toml startup --corner tt,ss,ff
+   -j 2``).
+
+5.11 Kick overshoot read inside the kick
+   The first reading of the common-mode kick took the overshoot past the
+   baseline after the largest excursion, which lies inside the 20 ns kick.
+   The node loops settle within the kick (crossover near 7 MHz, with a fast
+   local path through C3, C4 and the load pfets), so the end of the kick is
+   a step of its own that pulls the level through the baseline, and
+   well-damped loops read 62 to 66 % at tt. The overshoot is now taken on
+   the return from the dip that the end of the kick leaves, which for a
+   second-order loop is its step overshoot. The kicks read 0.5 to 15.0 % at
+   tt (``signoff sim signoff/junco.toml cm_step --corner tt -j 2``).
+
 6. Attempts at missed rows
 ==========================
 
