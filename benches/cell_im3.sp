@@ -15,7 +15,7 @@ vauxen  auxen  0   {vdd}
 
 * bias chain
 xbias   ibias en vbn vbp vdd 0 junco_bias
-xrep    vcm tail tail vaux rcmo rcmo emirror emirror vbn vbp en vdd 0 junco_replica
+xrep    vcm tail tail vaux rcmo rcmo emirror emirror auxd auxd vbn vbp en vdd 0 junco_replica
 
 * device under test and the second cell on node 1, sharing its common-mode loop
 xdut    vinp vinn node1p node1n vcm cmfb1 cmfb1 tail vaux vbn en auxen vdd 0 junco_ota

@@ -9,7 +9,7 @@ vdm     dm     0   0
 ven     en     0   {vdd}
 vauxen  auxen  0   {vdd}
 xf      vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd 0
-+       cmo1 cmg1 cmo2 cmg2 cmo3 cmg3 rcmo rcmg tailo tailo emirror emirror vaux vbn vbp junco_core
++       cmo1 cmg1 cmo2 cmg2 cmo3 cmg3 rcmo rcmg tailo tailo emirror emirror auxd auxd vaux vbn vbp junco_core
 
 * loop probes: series source from amplifier output to load gates, shunt
 * source into the amplifier output

@@ -1,4 +1,4 @@
-* JUNCO replica_loop: G_M1*R and mirror loops in place, and N of one main cell
+* JUNCO replica_loop: G_M1*R, mirror and follower loops in place, and N of one main cell
 .include $ROOT/benches/lib/fixture.sp
 .include $ROOT/benches/lib/drive.sp
 .include $ROOT/netlist/junco.spice
@@ -9,7 +9,7 @@ vdm     dm     0   0
 ven     en     0   {vdd}
 vauxen  auxen  0   {vdd}
 xf      vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd 0
-+       cmo1 cmo1 cmo2 cmo2 cmo3 cmo3 rcmo rcmo tailo tail emo emg vaux vbn vbp junco_core
++       cmo1 cmo1 cmo2 cmo2 cmo3 cmo3 rcmo rcmo tailo tail emo emg auxd auxf vaux vbn vbp junco_core
 
 * loop probe between the error amplifier output and the tail line
 vprobe  tail   tailo dc 0 ac 0
@@ -19,13 +19,17 @@ iprobe  0      tailo dc 0 ac 0
 vmprobe emg    emo  dc 0 ac 0
 improbe 0      emo  dc 0 ac 0
 
+* probe of the auxiliary mirror's follower loop on vaux
+vfprobe auxf   auxd dc 0 ac 0
+ifprobe 0      auxd dc 0 ac 0
+
 * N of one main cell: a second bias chain drives one cell whose outputs
 * are held at vcm
 xref2   refd2  gref refsup refsup sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
 vibias2 refd2  ibias2 0
 xbias2  ibias2 en vbn2 vbp2 vdd 0 junco_bias
-xrep2   vcm tail2 tail2 vaux2 rcm2 rcm2 emir2 emir2 vbn2 vbp2 en vdd 0 junco_replica
+xrep2   vcm tail2 tail2 vaux2 rcm2 rcm2 emir2 emir2 auxd2 auxd2 vbn2 vbp2 en vdd 0 junco_replica
 xcell   cellp celln holdp holdn vcm cellcm cellcm tail2 vaux2 vbn2 en auxen vdd 0 junco_ota
 vcellp  cellp  vcm dc 0 ac 0.5
 vcelln  celln  vcm dc 0 ac 0.5 180
@@ -85,5 +89,14 @@ alter improbe ac = 1
 ac dec 20 1k 10g
 wrdata mirror_i.txt i(vmprobe)
 alter improbe ac = 0
+
+alter vfprobe ac = 1
+ac dec 20 1k 10g
+wrdata follower_v.txt v(auxd) v(auxf)
+alter vfprobe ac = 0
+alter ifprobe ac = 1
+ac dec 20 1k 10g
+wrdata follower_i.txt i(vfprobe)
+alter ifprobe ac = 0
 .endc
 .end

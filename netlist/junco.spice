@@ -14,7 +14,7 @@
 * Core with its loops broken out
 * ==============================================================================
 .subckt junco_core vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd vss
-+ cmo1 cmg1 cmo2 cmg2 cmo3 cmg3 rcmo rcmg tailo tail emo emg vaux vbn vbp
++ cmo1 cmg1 cmo2 cmg2 cmo3 cmg3 rcmo rcmg tailo tail emo emg auxd auxf vaux vbn vbp
 
 * transconductors
 * GM_B and GM_D invert by their swapped input wires
@@ -39,7 +39,7 @@ XRT3A voutp  rt3_mid vss sky130_fd_pr__res_high_po W=1.41 L=term_l mult=1
 XRT3B rt3_mid voutn  vss sky130_fd_pr__res_high_po W=1.41 L=term_l mult=1
 
 * bias
-Xreplica vcm tailo tail vaux rcmo rcmg emo emg vbn vbp en vdd vss junco_replica
+Xreplica vcm tailo tail vaux rcmo rcmg emo emg auxd auxf vbn vbp en vdd vss junco_replica
 Xbias    ibias en vbn vbp vdd vss junco_bias
 
 * wire loads
@@ -63,5 +63,5 @@ C_wire_vbp    vbp    vss 20f
 * ==============================================================================
 .subckt junco vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd vss
 Xcore vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd vss
-+ cmfb1 cmfb1 cmfb2 cmfb2 cmfb3 cmfb3 replica_cmfb replica_cmfb vtail vtail emirror emirror vaux vbn vbp junco_core
++ cmfb1 cmfb1 cmfb2 cmfb2 cmfb3 cmfb3 replica_cmfb replica_cmfb vtail vtail emirror emirror auxd auxd vaux vbn vbp junco_core
 .ends junco

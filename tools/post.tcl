@@ -171,6 +171,7 @@ proc post_cmfb_loop {} {
 proc post_replica_loop {} {
     post_loops {tail_code0 tail_code15}
     post_loops {mirror} mirror_pm_deg
+    post_loops {follower} follower_pm_deg
 }
 
 proc post_loop_known {} {

@@ -15,6 +15,8 @@ C {devices/opin.sym} -460 -400 0 0 {name=p5 lab=rcmo}
 C {devices/ipin.sym} -460 -360 0 0 {name=p6 lab=rcmg}
 C {devices/opin.sym} -620 -360 0 0 {name=p12 lab=emirror}
 C {devices/ipin.sym} -620 -320 0 0 {name=p13 lab=efollow}
+C {devices/opin.sym} -620 -280 0 0 {name=p14 lab=auxd}
+C {devices/ipin.sym} -620 -240 0 0 {name=p15 lab=auxf}
 C {devices/ipin.sym} -460 -320 0 0 {name=p7 lab=vbn}
 C {devices/ipin.sym} -460 -280 0 0 {name=p8 lab=vbp}
 C {devices/ipin.sym} -460 -240 0 0 {name=p9 lab=en}
@@ -159,13 +161,16 @@ C {devices/lab_pin.sym} 1350 -380 0 1 {name=l81 lab=outn}
 C {devices/lab_pin.sym} 1350 -320 0 1 {name=l82 lab=vss}
 T {100 um at 0.1 fF/um} 1290 -305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -200 0 0 {name=CCMP W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1350 -230 0 1 {name=l83 lab=outp}
+C {devices/lab_pin.sym} 1350 -230 0 1 {name=l83 lab=sense}
 C {devices/lab_pin.sym} 1350 -170 0 1 {name=l84 lab=vss}
 T {CM loop dominant pole, 5 pF} 1290 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -50 0 0 {name=CCMN W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1350 -80 0 1 {name=l85 lab=outn}
+C {devices/lab_pin.sym} 1350 -80 0 1 {name=l85 lab=sense}
 C {devices/lab_pin.sym} 1350 -20 0 1 {name=l86 lab=vss}
 T {CM loop dominant pole, 5 pF} 1290 -5 0 0 0.2 0.2 {}
+T {The CM capacitors sit on the 2R midpoint, which the differential
+signal does not move. On outp and outn they put a pole near 13 MHz
+into the G_M1*R loop, which cost it 14 deg at ss.} 1290 40 0 0 0.2 0.2 {}
 T {replica CMFB} 1600 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -500 0 0 {name=MCMD W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -530 0 1 {name=l87 lab=vdd}
@@ -237,30 +242,30 @@ C {devices/lab_pin.sym} 3480 -500 0 0 {name=l126 lab=egate}
 C {devices/lab_pin.sym} 3520 -470 0 1 {name=l127 lab=tailo}
 C {devices/lab_pin.sym} 3520 -500 0 1 {name=l128 lab=vdd}
 T {long L, its VSD differs from MEMD} 3440 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -250 0 0 {name=MEA1 W=12.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -250 0 0 {name=MEA1 W=25 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -280 0 1 {name=l129 lab=edrt}
 C {devices/lab_pin.sym} 2580 -250 0 0 {name=l130 lab=outp}
 C {devices/lab_pin.sym} 2620 -220 0 1 {name=l131 lab=etaila}
 C {devices/lab_pin.sym} 2620 -250 0 1 {name=l132 lab=vss}
-T {100 um2 for offset} 2540 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -250 0 0 {name=MEA2 W=12.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 um2 for offset, L=4 for gm} 2540 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -250 0 0 {name=MEA2 W=25 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -280 0 1 {name=l133 lab=edrm}
 C {devices/lab_pin.sym} 2880 -250 0 0 {name=l134 lab=outn}
 C {devices/lab_pin.sym} 2920 -220 0 1 {name=l135 lab=etaila}
 C {devices/lab_pin.sym} 2920 -250 0 1 {name=l136 lab=vss}
-T {100 um2 for offset} 2840 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 -250 0 0 {name=MEB1 W=12.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 um2 for offset, L=4 for gm} 2840 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -250 0 0 {name=MEB1 W=25 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -280 0 1 {name=l137 lab=edrm}
 C {devices/lab_pin.sym} 3180 -250 0 0 {name=l138 lab=cmpp}
 C {devices/lab_pin.sym} 3220 -220 0 1 {name=l139 lab=etailb}
 C {devices/lab_pin.sym} 3220 -250 0 1 {name=l140 lab=vss}
-T {100 um2 for offset} 3140 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -250 0 0 {name=MEB2 W=12.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 um2 for offset, L=4 for gm} 3140 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -250 0 0 {name=MEB2 W=25 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -280 0 1 {name=l141 lab=edrt}
 C {devices/lab_pin.sym} 3480 -250 0 0 {name=l142 lab=cmpn}
 C {devices/lab_pin.sym} 3520 -220 0 1 {name=l143 lab=etailb}
 C {devices/lab_pin.sym} 3520 -250 0 1 {name=l144 lab=vss}
-T {100 um2 for offset} 3440 -205 0 0 0.2 0.2 {}
+T {100 um2 for offset, L=4 for gm} 3440 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -250 0 0 {name=MECT W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3820 -280 0 1 {name=l145 lab=tailo}
 C {devices/lab_pin.sym} 3780 -250 0 0 {name=l146 lab=ecasc}
@@ -276,14 +281,20 @@ T {cascode, equal input VDS} 4040 -205 0 0 0.2 0.2 {}
 T {Both cascodes share ecasc, so all four inputs see the same VDS.
 Without them the tailo and emirror levels differ by 0.5 V and
 the OTA locks V_R about 7% above V_ref.} 3740 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 -250 0 0 {name=CEM W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 4400 -280 0 1 {name=l153 lab=emirror}
-C {devices/lab_pin.sym} 4400 -220 0 1 {name=l154 lab=vss}
-T {1 pF, 49 deg or more in the mirror
-loop, 52 deg or more in G_M1*R} 4340 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -250 0 0 {name=REM W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4400 -280 0 1 {name=l225 lab=emirror}
+C {devices/lab_pin.sym} 4400 -220 0 1 {name=l226 lab=emr}
+C {devices/lab_pin.sym} 4380 -250 0 0 {name=l227 lab=vss}
+T {12 k, zero of the mirror loop,
+gm(MEMD)*REM below 0.75} 4340 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 -100 0 0 {name=CEM W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4400 -130 0 1 {name=l153 lab=emr}
+C {devices/lab_pin.sym} 4400 -70 0 1 {name=l154 lab=vss}
+T {0.8 pF, mirror loop crossover} 4340 -55 0 0 0.2 0.2 {}
 T {The pfet diode and its follower form a local loop with a high-Z drain.
 Without CEM and CCMD it relaxes at about 17 MHz and the replica never locks.
-CEM trades that loop's margin against the G_M1*R loop margin at ss.
+A larger CEM steadies that loop but slows the mirror, which costs the G_M1*R
+loop its margin at ss. REM adds a zero instead, so CEM can stay small.
 The loop is broken out as emirror and efollow, joined at the top level.} 3740 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2750 -50 0 0 {name=META W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2770 -80 0 1 {name=l155 lab=etaila}
@@ -312,7 +323,7 @@ C {devices/lab_pin.sym} 4020 -500 0 1 {name=l168 lab=vdd}
 T {two aux units, 4x the main aux tail} 3940 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 -500 0 0 {name=MAUXF W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 -530 0 1 {name=l169 lab=vdd}
-C {devices/lab_pin.sym} 4280 -500 0 0 {name=l170 lab=auxd}
+C {devices/lab_pin.sym} 4280 -500 0 0 {name=l170 lab=auxf}
 C {devices/lab_pin.sym} 4320 -470 0 1 {name=l171 lab=vaux}
 C {devices/lab_pin.sym} 4320 -500 0 1 {name=l172 lab=vss}
 T {follower, drops MAUXD VSD
@@ -323,11 +334,21 @@ C {devices/lab_pin.sym} 4280 -300 0 0 {name=l174 lab=vbn}
 C {devices/lab_pin.sym} 4320 -270 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 4320 -300 0 1 {name=l176 lab=vss}
 T {n unit, follower bias} 4240 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -500 0 0 {name=CAUXD W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 4600 -530 0 1 {name=l177 lab=auxd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -500 0 0 {name=CAUXD W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4600 -530 0 1 {name=l177 lab=auxr}
 C {devices/lab_pin.sym} 4600 -470 0 1 {name=l178 lab=vdd}
-T {0.2 pF, dominant pole
+T {1 pF, dominant pole
 of the follower loop} 4540 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 -300 0 0 {name=RAUXD W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4480 -330 0 1 {name=l228 lab=auxd}
+C {devices/lab_pin.sym} 4480 -270 0 1 {name=l229 lab=auxr}
+C {devices/lab_pin.sym} 4460 -300 0 0 {name=l230 lab=vss}
+T {2.4 k, zero under the
+follower loop crossover} 4420 -255 0 0 0.2 0.2 {}
+T {MAUXF drives the gates of MAUXD and of every aux tail, so its pole sits
+near 30 MHz. With CAUXD alone the loop crossed near 85 MHz with 30 deg.
+RAUXD puts a zero under the crossover. The loop is broken out as auxd and
+auxf, joined at the top level.} 4420 -800 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4600 -300 0 0 {name=C_wire_auxd value=5f m=1 device="wire load"}
 C {devices/lab_pin.sym} 4600 -330 0 1 {name=l179 lab=auxd}
 C {devices/lab_pin.sym} 4600 -270 0 1 {name=l180 lab=vss}
