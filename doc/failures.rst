@@ -142,6 +142,79 @@ the README gives the present figures with their run.
    the main tail's source level and two matched fingers bring the spread
    to -5.7 % and +2.8 %.
 
+3.9 Auxiliary mirror's follower loop rang at 90 MHz
+   The follower MAUXF drives the gates of MAUXD and of every auxiliary
+   tail from a 10 uA bias, so its pole sits near 30 MHz, while MAUXD with
+   0.2 pF on auxd alone crossed near 85 MHz. The loop is now brought out
+   of the replica as auxd (driver) and auxf (follower gate), joined in
+   junco, and broken there by the replica_loop testbench, which prints
+   follower_pm_deg. Before the fix it read 31.8, 30.0 and 44.6 deg at
+   88, 82 and 91 MHz (tt, ss, ff). A 1 uA, 10 ns current pulse into vaux
+   rang at 92 MHz at tt and 85 MHz at ss, and each peak fell to 0.17 (tt)
+   and 0.18 (ss) of the one a cycle before. A larger capacitor alone
+   needed about 2 pF for 64 deg at tt, and a second bias unit for the
+   follower costs 10 uA. The capacitor is now 1 pF (CAUXD) behind a
+   2.4 kohm resistor (RAUXD), whose zero sits under the crossover, and the
+   loop reads 78.9,
+   83.8 and 80.8 deg at 39, 36 and 39 MHz, at no extra current. The same
+   pulse now leaves one overshoot of 1.7 % (tt), none above 0.005 mV (ss)
+   and 3.5 % (ff) of the first peak. The loop figures come from
+   ``signoff sim signoff/junco.toml replica_loop --corner tt,ss,ff -j 2``.
+   The pulse was a plain ngspice transient of that run's replica_loop deck
+   with the current source added between vss and vaux, all loops closed.
+   That transient is not kept as a testbench.
+
+3.10 Replica and mirror loop margins with little room at ss
+   The G_M1*R loop read 68.6, 51.7 and 84.6 deg and the error amplifier's
+   mirror loop 55.9, 49.6 and 57.1 deg at tt, ss and ff. Two poles limited
+   the G_M1*R loop at ss. The replica CMFB capacitors (5 pF each) on outp
+   and outn formed a differential pole near 13 MHz with the 2R load, and
+   the 1 pF mirror capacitor slowed the mirror to 5.4 MHz. The CMFB
+   capacitors now sit on the 2R midpoint, which carries the common mode
+   only. The replica CMFB loop reads 62.9, 66.5 and 69.2 deg against
+   64.2, 67.4 and 64.7 deg before. The mirror capacitor is 0.8 pF behind
+   12 kohm (REM), which adds a zero to the mirror loop. gm(MEMD) times REM
+   stays below 0.75, because near 1 the mirror loop crosses again at 47 to
+   81 MHz (3 deg was seen with 38 kohm and 0.5 pF). The error amplifier
+   inputs moved from W/L = 12.5/8 to 25/4 with the same 100 um2 of gate,
+   which raises the loop crossover from 2.2, 3.4 and 1.0 MHz to 3.0,
+   4.4 and 1.5 MHz. The
+   G_M1*R loop now reads 75.3, 69.2 and 87.4 deg and the mirror loop 73.0,
+   74.8 and 68.7 deg. The start-up bench reads 0.55, 0.63 and 0.98 us
+   against 0.61, 0.75 and 1.27 us before, and the wake bench 0.60, 0.65
+   and 0.67 us. N of a main cell moved from 1.881, 1.911 and 1.805 to
+   1.876, 1.913 and 1.798. At the crossings the G_M1*R loop reads 77.1 deg
+   (ss, 85 C) and 77.7 deg (ff, -20 C, 1.62 V), the mirror loop 76.9 and
+   68.5 deg, the follower loop 88.9 and 76.2 deg, and start-up 0.65 and
+   0.59 us.
+   The loops were also run with a testbench-only 2 pF on the tail line,
+   three times the gate capacitance of every tail on it, 100 fF on each
+   replica output and 200 fF on the replica source, as wider tails and a
+   larger replica pair would add. The G_M1*R loop then reads 85.1, 81.0
+   and 90.6 deg, the mirror loop 79.9, 85.2 and 73.7 deg and the follower
+   loop 77.8, 83.1 and 77.9 deg. Start-up slows to 0.95, 0.90 and 1.47 us,
+   because the tail line sets the loop's dominant pole, and the crossover
+   at ff falls to 0.5 MHz.
+   The loop figures come from ``signoff sim signoff/junco.toml
+   replica_loop cmfb_loop --corner tt,ss,ff -j 2``, the crossings from the
+   same command with ``--corner ss --at temp=85`` and ``--corner ff --at
+   vdd=1.62 --at temp=-20``, the start-up figures from the startup bench
+   with the auxd and auxf ports joined, and the loaded case from plain
+   ngspice runs of those decks with the capacitors added.
+
+3.11 Mismatch row moved by the order of the random draws
+   After the changes of 3.9 and 3.10, aux_im3_gain_mismatch read 4.91 dB
+   as its lowest of 20 samples at tt, against 6.14 dB before. The spread
+   of N is unchanged: over 20 samples of the replica_loop testbench at tt
+   (run with a configuration that adds a 20-sample row on n_main) sigma
+   reads 0.0658 against 0.0653. Every added device shifts the mismatch
+   draws of all devices after it. The circuit before the changes, with two
+   resistors tied to vss added where REM and RAUXD now sit, reads 5.01 dB,
+   so the row holds or misses by the draw order and not by the design. The
+   row has little margin at any draw while the replica pair has 12.5 um2
+   of gate against the 100 um2 of the offset budget. Command: ``signoff sim
+   signoff/junco.toml cell_im3 --corner tt -j 2``.
+
 4. Wake-up
 ==========
 
