@@ -61,3 +61,13 @@ records: netlists
 	    | tee build/records/vcm_limits.txt
 	$(SIM) cmfb_levels --corner tt,ss,ff --samples 20 --out build/records/cmfb_levels \
 	    | tee build/records/cmfb_levels.txt
+
+# ------------------------------------------------------------------ mismatch records
+# 100-sample distributions of the cell's auxiliary gain at tt and ff.
+.PHONY: mismatch
+mismatch: netlists
+	mkdir -p build/records
+	$(SIM) cell_im3 --corner tt --samples 100 -j 2 --out build/records/cell_im3_mismatch_tt \
+	    | tee build/records/cell_im3_mismatch_tt.txt
+	$(SIM) cell_im3 --corner ff --samples 100 -j 2 --out build/records/cell_im3_mismatch_ff \
+	    | tee build/records/cell_im3_mismatch_ff.txt

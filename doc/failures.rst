@@ -65,6 +65,74 @@ the README gives the present figures with their run.
    instead of raising N, which would weaken the cancellation of condition
    3.16.
 
+1.7 Main pair in weak inversion too nonlinear
+   To give the merged tail its headroom the main pair was first widened to
+   W = 400 um at L = 1 um (gm/ID near 21). Each resistor half then drops
+   only 0.1 V, but the plain cell read -43.2 dBc at tt against -58.0 dBc
+   before (``signoff sim signoff/junco.toml cell_im3 --corner tt --samples
+   0``), and the pair's small linear range also compressed the replica under
+   V_ref by about 13 %. W = 100 um at L = 1 um read -50.4 dBc. The pair is
+   now W = 180 um at L = 1.5 um (W/L = 120, gm/ID near 15), which reads
+   -48.9 dBc plain and -69 to -71 dBc with the auxiliary pair at tt.
+
+1.8 Replica latched with vtail at the rail
+   Two resistor halves were put between the replica pair and its tail, and
+   two more in the auxiliary reference branch, so that the replica tails
+   see the main tail's VDS. At ff with vcm at 1.14 V the loop then locked
+   with vtail at 1.66 V: the replica current was bounded by the new
+   resistors while the replica CMFB tail MCMT kept growing with vtail, so
+   the CMFB lifted the replica outputs to 1.37 V, the error amplifier's
+   input pair left saturation and V_R settled at 83 mV against a 42 mV tap.
+   ``signoff sim signoff/junco.toml replica_loop --corner ff --at
+   vcm=1.14`` failed (loop gain below one at 1 kHz), while the startup
+   bench still reported a settled tail, because it measures settling, not
+   the level. A 20 kohm resistor (RCMT, ten times R for a tenth of the
+   tail current) now bounds MCMT in the same proportion. With 5 kohm the
+   loop still latched at ff after the tail line was pulled to the rail
+   for 400 ns in a transient deck; with 20 kohm it recovered at tt, ss, ff
+   and both vcm limits.
+
+1.9 Error amplifier output range sets a floor on vtail
+   A tail of W/L = 160 lowered vtail to 0.70 V at ff, below the level at
+   which the error amplifier's cascode and input pair stay saturated. V_R
+   then settled 8 % above its tap at ff and N read 2.13, 2.14 and 2.32 at
+   tt, ss and ff (``signoff sim signoff/junco.toml replica_loop --corner
+   tt,ss,ff``). The tail is W/L = 80 (vtail 0.78 V at ff), its loop gain is
+   set by a 0.2 pF capacitor on vtail in each cell (C5), and RCASC was
+   lowered to 19 kohm so that the cascode and the input pair share what
+   is left. The gain error at ff is now 4 % and is taken out by the taps
+   together with the compression, which goes the other way.
+
+1.10 N re-centred
+   With the new pair the taps at 0.947 of V_ref gave N = 2.01 to 2.08 over
+   tt, ss and ff and vcm 1.14 to 1.26 V. The taps are now at 0.923 (RTRIMP
+   and RTRIMN at L = 2.2 um) and N reads 1.997 to 2.042
+   (``signoff sim signoff/junco.toml replica_loop --corner tt,ss,ff --at
+   vcm=1.14,1.2,1.26``).
+
+1.11 Cancellation under mismatch follows N
+   In 20-sample runs of cell_im3 the samples with the least auxiliary gain
+   are those whose N is 5 to 10 % off, since the cancelling term goes as N
+   to the fourth power. The mismatch spread of N is 4.8 % (1 sigma) at tt
+   (``signoff sim signoff/junco.toml replica_loop --corner tt --samples
+   20``), most of it from the replica pair, its loads and the error
+   amplifier. The auxiliary current was therefore set to centre the null on
+   that spread rather than on the nominal cell: with 1/16 of the main tail
+   the lowest sample read 0.8 dB, with 3/32 it reads 9.9 dB. With the
+   reference tail MAUXT at 1/8 of the main tail the replica's vaux loads
+   MFFP and MFFN carried only a quarter of the replica current, and in 2 of
+   20 samples at ss the replica CMFB ran out of range, the replica outputs
+   fell to 0.72 V and the auxiliary gain read -13 dB. MAUXT is now 3/16 of
+   the main tail.
+
+1.12 Auxiliary tail near triode at ss
+   The higher source level of the new pair took the auxiliary tail M7 and
+   its replica copy MAUXI to between -0.04 and -0.09 V of VDS - VDSAT with
+   ss devices, low R and C and vcm at 1.26 V (headroom bench). The
+   auxiliary pair is now W = 40 um at L = 0.15 um, in weak inversion, which
+   lowers its VSG by about 80 mV, and the smallest margin at that crossing
+   is 0.066 V.
+
 2. Capacitor bank
 =================
 
@@ -249,7 +317,11 @@ below with the attempts made on it, in order. The figures are from
      - 1: resistor R under the replica tail and a new trim, N at 2.00 but
        start-up at ff 3.98 us, not taken. 2: merged tail W = 80 um with its
        copies and a larger mirror capacitor, N at 2.02 but start-up at ff
-       3.55 us and no auxiliary gain at ff, not taken. Open.
+       3.55 us and no auxiliary gain at ff, not taken. 3: main pair at
+       W/L = 120, replica tails at the main tail's VDS through copies of the
+       resistor halves, taps at 0.923, N = 1.997 to 2.042 over tt, ss, ff
+       and vcm 1.14 to 1.26 V (met at the corners; the 3-sigma mismatch
+       band is not met, see 1.11).
    * - cutoff_error
      - 9.5 % at ss after the transconductor changed
      - 1: terminations and bank units rescaled to the new Gm, 3.3 % at

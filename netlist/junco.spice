@@ -5,9 +5,9 @@
 * ==============================================================================
 * Bank sizes, shared with the cell testbench
 * ==============================================================================
-.param bank1_side = 11.71  bank1_nfix = 8  bank1_ngnd = 0
-.param bank2_side = 16.32  bank2_nfix = 9  bank2_ngnd = 0
-.param bank3_side = 11.73  bank3_nfix = 6   bank3_ngnd = 1
+.param bank1_side = 11.71  bank1_nfix = 7  bank1_ngnd = 0
+.param bank2_side = 16.32  bank2_nfix = 8  bank2_ngnd = 0
+.param bank3_side = 11.73  bank3_nfix = 5   bank3_ngnd = 1
 .param term_l = 7.51
 
 * ==============================================================================
@@ -26,7 +26,7 @@ XGM_D   node2n node2p node1p node1n vcm cmo1 cmg1 tail vaux vbn en auxen vdd vss
 
 * capacitor banks
 * Unit sides and fixed units set by AC runs of the whole filter at tt, ss and ff,
-* so that the tt code sits near 5 and every step stays under 4 %.
+* so that the tt code sits near 6 and every step stays under 4 %.
 XCB1 node1p node1n code3 code2 code1 code0 vdd vss junco_capbank side=bank1_side nfix=bank1_nfix ngnd=bank1_ngnd wsw=3 wpad=6
 XCB2 node2p node2n code3 code2 code1 code0 vdd vss junco_capbank side=bank2_side nfix=bank2_nfix ngnd=bank2_ngnd wsw=6 wpad=6
 XCB3 voutp  voutn  code3 code2 code1 code0 vdd vss junco_capbank side=bank3_side nfix=bank3_nfix ngnd=bank3_ngnd wsw=3 wpad=6

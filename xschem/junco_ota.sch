@@ -22,25 +22,30 @@ C {devices/ipin.sym} -300 330 0 0 {name=p11 lab=auxen}
 C {devices/iopin.sym} -300 360 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -300 390 0 0 {name=p13 lab=vss}
 T {Main pair and tail} 0 -90 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1.5 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l100 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l101 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l102 lab=sa}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l103 lab=vss}
-T {W*L = 50 um2 for flicker noise, gm 2 mS at 0.17 mA} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2 L=1 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L = 120 puts gm/ID near 15, so VGS and the 2/(gm/ID)
+drop of each R half leave the tail 0.1 V at ff; 270 um2} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2 L=1.5 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l104 lab=outp}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l105 lab=inn}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l106 lab=sb}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l107 lab=vss}
 T {matched to M1} 480 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M3 L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M3 L=0.5 W=40 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l108 lab=mid}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l109 lab=vtail}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l111 lab=vss}
-T {both tail units merged at mid, so its noise
-is common mode and the replica tail stays a quarter} 1000 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -30 0 0 {name=l112 lab=vtail}
+C {devices/lab_pin.sym} 1560 30 0 0 {name=l113 lab=vss}
+T {0.2 pF on vtail sets the replica loop's dominant pole} 1520 50 0 0 0.2 0.2 {}
+T {both tail units merged at mid, so its noise is common mode;
+W/L = 80 keeps vtail near 0.78 V for the error amplifier output} 1000 50 0 0 0.2 0.2 {}
 T {Degeneration R in two halves} 0 270 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R1 W=2.85 L=7.52 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l116 lab=sa}
@@ -53,25 +58,26 @@ C {devices/lab_pin.sym} 520 390 0 0 {name=l120 lab=sb}
 C {devices/lab_pin.sym} 500 360 0 1 {name=l121 lab=vss}
 T {R/2 = 1 kohm, common-centroid partner of R1} 480 410 0 0 0.2 0.2 {}
 T {Auxiliary pair and tail} 0 630 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M5 L=0.15 W=3.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M5 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l122 lab=sb}
 C {devices/lab_pin.sym} -20 720 0 1 {name=l123 lab=sa}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l124 lab=xa}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l125 lab=xa}
-T {W for condition 3.16, above the tt null so the
-filter holds -55 dBc, L = 0.15 for VSG headroom} -40 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 720 0 0 {name=M6 L=0.15 W=3.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak inversion, so the tail current sets condition 3.16;
+wide and short for a low VSG, which is the aux tail headroom at ss} -40 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 720 0 0 {name=M6 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l126 lab=sa}
 C {devices/lab_pin.sym} 500 720 0 1 {name=l127 lab=sb}
 C {devices/lab_pin.sym} 540 690 0 0 {name=l128 lab=xa}
 C {devices/lab_pin.sym} 540 720 0 0 {name=l129 lab=xa}
 T {cross-coupled partner of M5} 480 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 720 0 0 {name=M7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 720 0 0 {name=M7 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 750 0 0 {name=l130 lab=xa}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=l131 lab=vaux}
 C {devices/lab_pin.sym} 1060 690 0 0 {name=l132 lab=xs}
 C {devices/lab_pin.sym} 1060 720 0 0 {name=l133 lab=vdd}
-T {half the aux unit, 20 uA, about 1/18 of the pair} 1000 770 0 0 0.2 0.2 {}
+T {half of MAUXD, 3/32 of the main tail (23 uA at tt),
+centred on the mismatch spread of N} 1000 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 720 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 750 0 0 {name=l134 lab=xs}
 C {devices/lab_pin.sym} 1540 720 0 1 {name=l135 lab=auxoff}

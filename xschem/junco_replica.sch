@@ -27,12 +27,13 @@ C {devices/lab_pin.sym} -20 -500 0 0 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l14 lab=ecasc}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l15 lab=vdd}
 T {p unit, 10 uA} -60 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 -420 0 0 {name=RCASC W=0.69 L=42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 250 -420 0 0 {name=RCASC W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 250 -450 0 1 {name=l16 lab=ecasc}
 C {devices/lab_pin.sym} 250 -390 0 1 {name=l17 lab=refp}
 C {devices/lab_pin.sym} 230 -420 0 0 {name=l18 lab=vss}
-T {20 k, error OTA cascode bias} 190 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 -400 0 0 {name=RTRIMP W=5.73 L=1.05 model=res_high_po spiceprefix=X mult=1}
+T {19 k, error OTA cascode bias, splits its
+headroom between MEA and MECT at ff} 190 -375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 20 -400 0 0 {name=RTRIMP W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l19 lab=refp}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l20 lab=cmpp}
 C {devices/lab_pin.sym} 0 -400 0 0 {name=l21 lab=vss}
@@ -47,14 +48,15 @@ C {devices/lab_pin.sym} 20 -190 0 1 {name=l25 lab=vcm}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l26 lab=cmpn}
 C {devices/lab_pin.sym} 0 -160 0 0 {name=l27 lab=vss}
 T {half of V_ref} -40 -115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 -40 0 0 {name=RTRIMN W=5.73 L=1.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 -40 0 0 {name=RTRIMN W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l28 lab=cmpn}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l29 lab=refn}
 C {devices/lab_pin.sym} 0 -40 0 0 {name=l30 lab=vss}
 T {trim tap, see note} -40 5 0 0 0.2 0.2 {}
 T {The replica pair takes refp/refn and the error OTA the taps cmpp/cmpn.
-The taps cancel the pair's compression under V_ref and the shunt
-of the load and pair output resistance on 2R, which read N 5.5% high.} -80 160 0 0 0.2 0.2 {}
+V_ref is 51 mV at tt and the taps sit at 0.923 of it. They cancel the pair's
+compression under V_ref, which is largest at ss, and the error OTA's gain
+error, which is largest at ff; with taps at 0.947 N read 2.03 to 2.08.} -80 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=MREFN W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l31 lab=refn}
 C {devices/lab_pin.sym} -20 -30 0 0 {name=l32 lab=vbn}
@@ -90,37 +92,37 @@ T {one MAUXD finger, a quarter of the tail} 640 -305 0 0 0.2 0.2 {}
 T {MFFP and MFFN copy the replica tail current from vaux, so a tail change
 does not move the output common mode. Without them the CM error reached tailo
 through the error OTA and the pair, and that loop outweighed the CMFB at DC at ss.} 300 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MR1 W=12.5 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MR1 W=45 L=1.5 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l43 lab=outn}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l44 lab=refp}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l45 lab=source}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l46 lab=vss}
 T {1/4 of a main device, same L} 340 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MR2 W=12.5 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MR2 W=45 L=1.5 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l47 lab=outp}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l48 lab=refn}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l49 lab=source}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l50 lab=vss}
 T {1/4 of a main device, same L} 640 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 0 0 0 {name=MTAIL W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 570 -30 0 1 {name=l51 lab=source}
+C {sky130_fd_pr/nfet_01v8.sym} 550 0 0 0 {name=MTAIL W=10 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 570 -30 0 1 {name=l51 lab=tailsrc}
 C {devices/lab_pin.sym} 530 0 0 0 {name=l52 lab=tail}
 C {devices/lab_pin.sym} 570 30 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 570 0 0 1 {name=l54 lab=vss}
-T {1/4 of the two main tails} 490 45 0 0 0.2 0.2 {}
+T {1/4 of the main tail} 490 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -200 0 0 {name=MAUXS W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 870 -230 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 830 -200 0 0 {name=l56 lab=enb}
 C {devices/lab_pin.sym} 870 -170 0 1 {name=l57 lab=auxs}
 C {devices/lab_pin.sym} 870 -200 0 1 {name=l58 lab=vdd}
 T {1/4 of the main aux switch} 790 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 850 0 0 0 {name=MAUXI W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 0 0 0 {name=MAUXI W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 870 -30 0 1 {name=l59 lab=auxs}
 C {devices/lab_pin.sym} 830 0 0 0 {name=l60 lab=vaux}
 C {devices/lab_pin.sym} 870 30 0 1 {name=l61 lab=auxx}
 C {devices/lab_pin.sym} 870 0 0 1 {name=l62 lab=vdd}
 T {1/4 of the main aux tail} 790 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 850 200 0 0 {name=MAUXP W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 200 0 0 {name=MAUXP W=20 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 870 170 0 1 {name=l63 lab=auxx}
 C {devices/lab_pin.sym} 830 200 0 0 {name=l64 lab=source}
 C {devices/lab_pin.sym} 870 230 0 1 {name=l65 lab=source}
@@ -202,7 +204,7 @@ C {devices/lab_pin.sym} 2300 -80 0 1 {name=l107 lab=cmdrain}
 C {devices/lab_pin.sym} 2300 -20 0 1 {name=l108 lab=vss}
 T {1 pF, steadies the follower loop} 2240 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -50 0 0 {name=MCMT W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -80 0 1 {name=l109 lab=cmtail}
+C {devices/lab_pin.sym} 2020 -80 0 1 {name=l109 lab=cmtaild}
 C {devices/lab_pin.sym} 1980 -50 0 0 {name=l110 lab=tail}
 C {devices/lab_pin.sym} 2020 -20 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 2020 -50 0 1 {name=l112 lab=vss}
@@ -332,24 +334,24 @@ C {devices/capa.sym} 4600 -300 0 0 {name=C_wire_auxd value=5f m=1 device="wire l
 C {devices/lab_pin.sym} 4600 -330 0 1 {name=l179 lab=auxd}
 C {devices/lab_pin.sym} 4600 -270 0 1 {name=l180 lab=vss}
 T {50 um at 0.1 fF/um} 4540 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -250 0 0 {name=MAUXC W=25 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -250 0 0 {name=MAUXC W=90 L=1.5 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -280 0 1 {name=l181 lab=auxd}
 C {devices/lab_pin.sym} 3980 -250 0 0 {name=l182 lab=vcm}
-C {devices/lab_pin.sym} 4020 -220 0 1 {name=l183 lab=auxc}
+C {devices/lab_pin.sym} 4020 -220 0 1 {name=l183 lab=auxcs}
 C {devices/lab_pin.sym} 4020 -250 0 1 {name=l184 lab=vss}
-T {half a main device,
-holds auxc at the main sa level} 3940 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -50 0 0 {name=MAUXT W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half a main device, with RAUXA/B
+holds auxc near the main mid level} 3940 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -50 0 0 {name=MAUXT W=6.9 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -80 0 1 {name=l185 lab=auxc}
 C {devices/lab_pin.sym} 3980 -50 0 0 {name=l186 lab=tail}
 C {devices/lab_pin.sym} 4020 -20 0 1 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 4020 -50 0 1 {name=l188 lab=vss}
-T {two main tail fingers} 3940 -5 0 0 0.2 0.2 {}
+T {3/16 of the main tail sets the aux current} 3940 -5 0 0 0.2 0.2 {}
 T {The main aux tail runs with VSD near 0.3 V at ss, so a plain diode on vaux
 (VSD = VSG, about 1.4 V) left vaux at 0.23 V and MAUXT near triode. The follower
-takes vaux from below auxd and MAUXC sets the MAUXT drain to the main tail VDS.
-MAUXT has two fingers because a single W=5 finger carries 7% less than a finger
-of the main tail at ss and 1% less at ff in the kit model.} 3940 60 0 0 0.2 0.2 {}
+takes vaux from below auxd, and MAUXC with RAUXA/B sets the MAUXT drain near the
+main tail's mid level. MAUXT has three fingers because a single finger carries
+up to 7% less than a finger of the main tail at ss in the kit model.} 3940 60 0 0 0.2 0.2 {}
 T {power-down} 4600 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -500 0 0 {name=MINVP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4720 -530 0 1 {name=l189 lab=vdd}
@@ -405,3 +407,33 @@ C {devices/lab_pin.sym} 6480 -500 0 0 {name=l222 lab=en}
 C {devices/lab_pin.sym} 6520 -470 0 1 {name=l223 lab=auxd}
 C {devices/lab_pin.sym} 6520 -500 0 1 {name=l224 lab=vdd}
 T {weak pull-up} 6440 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=RSRCA W=2.85 L=7.52 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 320 0 1 {name=l920 lab=source}
+C {devices/lab_pin.sym} 600 380 0 1 {name=l921 lab=srcmid}
+C {devices/lab_pin.sym} 580 350 0 0 {name=l922 lab=vss}
+T {main R half, copies the drop to mid} 540 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RSRCB W=2.85 L=7.52 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 470 0 1 {name=l923 lab=srcmid}
+C {devices/lab_pin.sym} 600 530 0 1 {name=l924 lab=tailsrc}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l925 lab=vss}
+T {main R half} 540 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4450 -50 0 0 {name=RAUXA W=2.85 L=7.52 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4450 -80 0 1 {name=l926 lab=auxcs}
+C {devices/lab_pin.sym} 4450 -20 0 1 {name=l927 lab=auxcmid}
+C {devices/lab_pin.sym} 4430 -50 0 0 {name=l928 lab=vss}
+T {main R half, copies the drop to mid} 4390 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4450 100 0 0 {name=RAUXB W=2.85 L=7.52 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4450 70 0 1 {name=l929 lab=auxcmid}
+C {devices/lab_pin.sym} 4450 130 0 1 {name=l930 lab=auxc}
+C {devices/lab_pin.sym} 4430 100 0 0 {name=l931 lab=vss}
+T {main R half} 4390 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2150 100 0 0 {name=RCMT W=0.69 L=42 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2150 70 0 1 {name=l932 lab=cmtail}
+C {devices/lab_pin.sym} 2150 130 0 1 {name=l933 lab=cmtaild}
+C {devices/lab_pin.sym} 2130 100 0 0 {name=l934 lab=vss}
+T {20 k, bounds MCMT as RSRCA/B bound MTAIL} 2090 145 0 0 0.2 0.2 {}
+T {RSRCA/B copy the main cell's drop from sa to mid, so MTAIL sees the
+main tail's VDS. They also bound the replica current when vtail is high,
+so RCMT bounds MCMT in proportion. Without RCMT the CMFB tail outgrew the
+pair at high vtail, lifted the output CM out of the error OTA's input
+range, and the loop latched with vtail at the rail (ff, vcm 1.14 V).} 540 620 0 0 0.2 0.2 {}
