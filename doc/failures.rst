@@ -70,10 +70,11 @@ the README gives the present figures with their run.
    W = 400 um at L = 1 um (gm/ID near 21). Each resistor half then drops
    only 0.1 V, but the plain cell read -43.2 dBc at tt against -58.0 dBc
    before (``signoff sim signoff/junco.toml cell_im3 --corner tt --samples
-   0``), and the pair's small linear range also compressed the replica under
-   V_ref by about 13 %. W = 100 um at L = 1 um read -50.4 dBc. The pair is
-   now W = 180 um at L = 1.5 um (W/L = 120, gm/ID near 15), which reads
-   -48.9 dBc plain and -69 to -71 dBc with the auxiliary pair at tt.
+   0``), and with the taps unchanged N read 2.15 to 2.23, mostly from the
+   replica pair's compression under V_ref. W = 100 um at L = 1 um read
+   -50.4 dBc plain. The pair is
+   now W = 180 um at L = 1.5 um (W/L = 120, gm/ID near 18), which reads
+   -48.7 dBc plain and -69.7 dBc with the auxiliary pair at tt.
 
 1.8 Replica latched with vtail at the rail
    Two resistor halves were put between the replica pair and its tail, and
@@ -84,7 +85,7 @@ the README gives the present figures with their run.
    the CMFB lifted the replica outputs to 1.37 V, the error amplifier's
    input pair left saturation and V_R settled at 83 mV against a 42 mV tap.
    ``signoff sim signoff/junco.toml replica_loop --corner ff --at
-   vcm=1.14`` failed (loop gain below one at 1 kHz), while the startup
+   vcm=1.14`` failed (its loop gain started at 180 deg), while the startup
    bench still reported a settled tail, because it measures settling, not
    the level. A 20 kohm resistor (RCMT, ten times R for a tenth of the
    tail current) now bounds MCMT in the same proportion. With 5 kohm the
@@ -95,7 +96,7 @@ the README gives the present figures with their run.
 1.9 Error amplifier output range sets a floor on vtail
    A tail of W/L = 160 lowered vtail to 0.70 V at ff, below the level at
    which the error amplifier's cascode and input pair stay saturated. V_R
-   then settled 8 % above its tap at ff and N read 2.13, 2.14 and 2.32 at
+   then settled 16 % above its tap at ff and N read 2.13, 2.14 and 2.32 at
    tt, ss and ff (``signoff sim signoff/junco.toml replica_loop --corner
    tt,ss,ff``). The tail is W/L = 80 (vtail 0.78 V at ff), its loop gain is
    set by a 0.2 pF capacitor on vtail in each cell (C5), and RCASC was
@@ -111,19 +112,24 @@ the README gives the present figures with their run.
    vcm=1.14,1.2,1.26``).
 
 1.11 Cancellation under mismatch follows N
-   In 20-sample runs of cell_im3 the samples with the least auxiliary gain
-   are those whose N is 5 to 10 % off, since the cancelling term goes as N
-   to the fourth power. The mismatch spread of N is 4.8 % (1 sigma) at tt
+   The first 20-sample run of cell_im3 after the resize (tails at
+   L = 0.18 um, auxiliary current 3/32 of the main tail) read 0.8 dB in its
+   lowest sample. The samples with the least auxiliary gain are those whose
+   N is 8 to 10 % high (gm of 2.14 to 2.20 mS against 1.95 mS), since the
+   cancelling term goes as N to the fourth power. The short tail copies
+   were replaced by L = 0.5 um ones, and the auxiliary current was set to
+   centre the null on the mismatch spread of N rather than on the nominal
+   cell. With MAUXT at 0.156, 0.17 and 0.19 of the main tail the lowest of
+   20 samples read 8.3, 9.9 and 6.0 dB, in runs of a copy of the cell_im3
+   deck that also prints the DUT's operating point; for 0.17,
+   ``signoff sim signoff/junco.toml cell_im3 --corner tt --samples 20``
+   reads 9.9 dB. The spread of N itself is 4.8 % (1 sigma) at tt
    (``signoff sim signoff/junco.toml replica_loop --corner tt --samples
-   20``), most of it from the replica pair, its loads and the error
-   amplifier. The auxiliary current was therefore set to centre the null on
-   that spread rather than on the nominal cell: with 1/16 of the main tail
-   the lowest sample read 0.8 dB, with 3/32 it reads 9.9 dB. With the
-   reference tail MAUXT at 1/8 of the main tail the replica's vaux loads
-   MFFP and MFFN carried only a quarter of the replica current, and in 2 of
-   20 samples at ss the replica CMFB ran out of range, the replica outputs
-   fell to 0.72 V and the auxiliary gain read -13 dB. MAUXT is now 3/16 of
-   the main tail.
+   20``). With MAUXT at 1/8 of the main tail the replica's vaux loads MFFP
+   and MFFN carried only a quarter of the replica current, and in 2 of 20
+   samples at ss (same copy of the deck) the replica CMFB ran out of range,
+   the replica outputs fell to 0.72 V and the auxiliary gain read -13 dB. MAUXT is now 0.17 of the
+   main tail.
 
 1.12 Auxiliary tail near triode at ss
    The higher source level of the new pair took the auxiliary tail M7 and

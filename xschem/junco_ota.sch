@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l100 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l101 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l102 lab=sa}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l103 lab=vss}
-T {W/L = 120 puts gm/ID near 15, so VGS and the 2/(gm/ID)
+T {W/L = 120 puts gm/ID near 18, so VGS and the 2/(gm/ID)
 drop of each R half leave the tail 0.1 V at ff; 270 um2} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2 L=1.5 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l104 lab=outp}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1060 750 0 0 {name=l130 lab=xa}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=l131 lab=vaux}
 C {devices/lab_pin.sym} 1060 690 0 0 {name=l132 lab=xs}
 C {devices/lab_pin.sym} 1060 720 0 0 {name=l133 lab=vdd}
-T {half of MAUXD, 3/32 of the main tail (23 uA at tt),
+T {half of MAUXD, 19 uA at tt (0.08 of the main tail),
 centred on the mismatch spread of N} 1000 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 720 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 750 0 0 {name=l134 lab=xs}

@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 4020 -80 0 1 {name=l185 lab=auxc}
 C {devices/lab_pin.sym} 3980 -50 0 0 {name=l186 lab=tail}
 C {devices/lab_pin.sym} 4020 -20 0 1 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 4020 -50 0 1 {name=l188 lab=vss}
-T {3/16 of the main tail sets the aux current} 3940 -5 0 0 0.2 0.2 {}
+T {0.17 of the main tail sets the aux current} 3940 -5 0 0 0.2 0.2 {}
 T {The main aux tail runs with VSD near 0.3 V at ss, so a plain diode on vaux
 (VSD = VSG, about 1.4 V) left vaux at 0.23 V and MAUXT near triode. The follower
 takes vaux from below auxd, and MAUXC with RAUXA/B sets the MAUXT drain near the
