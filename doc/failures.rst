@@ -98,18 +98,21 @@ the README gives the present figures with their run.
    which the error amplifier's cascode and input pair stay saturated. V_R
    then settled 16 % above its tap at ff and N read 2.13, 2.14 and 2.32 at
    tt, ss and ff (``signoff sim signoff/junco.toml replica_loop --corner
-   tt,ss,ff``). The tail is W/L = 80 (vtail 0.78 V at ff), its loop gain is
-   set by a 0.2 pF capacitor on vtail in each cell (C5), and RCASC was
-   lowered to 19 kohm so that the cascode and the input pair share what
-   is left. The gain error at ff is now 4 % and is taken out by the taps
-   together with the compression, which goes the other way.
+   tt,ss,ff``). The tail is W/L = 72 (vtail 0.79 V at ff), its loop gain is
+   set by a 0.2 pF capacitor on vtail in each cell (C5), and RCASC is
+   21 kohm so that the cascode and the input pair share what is left. The
+   gain error at ff is now 7 % and is taken out by the taps together with
+   the compression, which goes the other way.
 
 1.10 N re-centred
    With the new pair the taps at 0.947 of V_ref gave N = 2.01 to 2.08 over
-   tt, ss and ff and vcm 1.14 to 1.26 V. The taps are now at 0.923 (RTRIMP
-   and RTRIMN at L = 2.2 um) and N reads 1.997 to 2.042
-   (``signoff sim signoff/junco.toml replica_loop --corner tt,ss,ff --at
-   vcm=1.14,1.2,1.26``).
+   tt, ss and ff and vcm 1.14 to 1.26 V, and 2.01 to 2.11 once the replica
+   CMFB tail was enlarged (1.13). The taps are now at 0.901 (RTRIMP and
+   RTRIMN at L = 3.3 um) and N reads 1.948 to 2.046 over tt, ss, ff, sf
+   and fs and both vcm limits (``signoff sim signoff/junco.toml
+   replica_loop --corner tt,ss,ff,sf,fs --at vcm=1.14,1.26``). The highest
+   value is at ff with vcm at 1.26 V, where the error amplifier has the
+   least output range.
 
 1.11 Cancellation under mismatch follows N
    The first 20-sample run of cell_im3 after the resize (tails at
@@ -121,15 +124,17 @@ the README gives the present figures with their run.
    centre the null on the mismatch spread of N rather than on the nominal
    cell. With MAUXT at 0.156, 0.17 and 0.19 of the main tail the lowest of
    20 samples read 8.3, 9.9 and 6.0 dB, in runs of a copy of the cell_im3
-   deck that also prints the DUT's operating point; for 0.17,
-   ``signoff sim signoff/junco.toml cell_im3 --corner tt --samples 20``
-   reads 9.9 dB. The spread of N itself is 4.8 % (1 sigma) at tt
+   deck that also prints the DUT's operating point. After the changes of
+   1.10 and 1.13, ``signoff sim signoff/junco.toml cell_im3 --corner tt
+   --samples 20`` reads 9.7 dB with MAUXT at 0.172 and 10.8 dB at 0.179,
+   the value kept. The spread of N itself is 4.8 % (1 sigma) at tt
    (``signoff sim signoff/junco.toml replica_loop --corner tt --samples
    20``). With MAUXT at 1/8 of the main tail the replica's vaux loads MFFP
    and MFFN carried only a quarter of the replica current, and in 2 of 20
    samples at ss (same copy of the deck) the replica CMFB ran out of range,
-   the replica outputs fell to 0.72 V and the auxiliary gain read -13 dB. MAUXT is now 0.17 of the
-   main tail.
+   the replica outputs fell to 0.72 V and the auxiliary gain read -13 dB.
+   MAUXT is now 0.179 of the main tail, and the CMFB range itself is
+   treated in 1.13.
 
 1.12 Auxiliary tail near triode at ss
    The higher source level of the new pair took the auxiliary tail M7 and
@@ -138,6 +143,17 @@ the README gives the present figures with their run.
    auxiliary pair is now W = 40 um at L = 0.15 um, in weak inversion, which
    lowers its VSG by about 80 mV, and the smallest margin at that crossing
    is 0.066 V.
+
+1.13 Replica CMFB out of range at ss under mismatch
+   The replica loads MLOADP and MLOADN can carry at most 4.8 times the
+   replica CMFB tail MCMT, and with the new pair they carry about two
+   thirds of the replica current. In 1 of 20 samples at ss the CMFB ran
+   out of range from enable, the replica outputs settled at 0.78 V against
+   vcm at 1.20 V and the G_M1*R loop read 36.7 deg of phase margin
+   (``signoff sim signoff/junco.toml replica_loop --corner ss --samples
+   20``, and a transient copy of that deck from enable). MCMT is now 1/8 of
+   the replica tail instead of 1/10 (W = 1.125 um, RCMT 16 kohm), and the
+   replica outputs stay between 1.13 and 1.20 V in the same 20 samples.
 
 2. Capacitor bank
 =================

@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 500 0 0 1 {name=l105 lab=inn}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l106 lab=sb}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l107 lab=vss}
 T {matched to M1} 480 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M3 L=0.5 W=40 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M3 L=0.5 W=36 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l108 lab=mid}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l109 lab=vtail}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l110 lab=vss}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 1560 -30 0 0 {name=l112 lab=vtail}
 C {devices/lab_pin.sym} 1560 30 0 0 {name=l113 lab=vss}
 T {0.2 pF on vtail sets the replica loop's dominant pole} 1520 50 0 0 0.2 0.2 {}
 T {both tail units merged at mid, so its noise is common mode;
-W/L = 80 keeps vtail near 0.78 V for the error amplifier output} 1000 50 0 0 0.2 0.2 {}
+W/L = 72 keeps vtail near 0.79 V for the error amplifier output} 1000 50 0 0 0.2 0.2 {}
 T {Degeneration R in two halves} 0 270 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R1 W=2.85 L=7.52 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l116 lab=sa}

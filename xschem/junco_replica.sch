@@ -27,13 +27,13 @@ C {devices/lab_pin.sym} -20 -500 0 0 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l14 lab=ecasc}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l15 lab=vdd}
 T {p unit, 10 uA} -60 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 -420 0 0 {name=RCASC W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 250 -420 0 0 {name=RCASC W=0.69 L=44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 250 -450 0 1 {name=l16 lab=ecasc}
 C {devices/lab_pin.sym} 250 -390 0 1 {name=l17 lab=refp}
 C {devices/lab_pin.sym} 230 -420 0 0 {name=l18 lab=vss}
-T {19 k, error OTA cascode bias, splits its
+T {21 k, error OTA cascode bias, splits its
 headroom between MEA and MECT at ff} 190 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 -400 0 0 {name=RTRIMP W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 -400 0 0 {name=RTRIMP W=5.73 L=3.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l19 lab=refp}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l20 lab=cmpp}
 C {devices/lab_pin.sym} 0 -400 0 0 {name=l21 lab=vss}
@@ -48,15 +48,15 @@ C {devices/lab_pin.sym} 20 -190 0 1 {name=l25 lab=vcm}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l26 lab=cmpn}
 C {devices/lab_pin.sym} 0 -160 0 0 {name=l27 lab=vss}
 T {half of V_ref} -40 -115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 -40 0 0 {name=RTRIMN W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 -40 0 0 {name=RTRIMN W=5.73 L=3.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l28 lab=cmpn}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l29 lab=refn}
 C {devices/lab_pin.sym} 0 -40 0 0 {name=l30 lab=vss}
 T {trim tap, see note} -40 5 0 0 0.2 0.2 {}
 T {The replica pair takes refp/refn and the error OTA the taps cmpp/cmpn.
-V_ref is 51 mV at tt and the taps sit at 0.923 of it. They cancel the pair's
+V_ref is 52 mV at tt and the taps sit at 0.901 of it. They cancel the pair's
 compression under V_ref, which is largest at ss, and the error OTA's gain
-error, which is largest at ff; with taps at 0.947 N read 2.03 to 2.08.} -80 160 0 0 0.2 0.2 {}
+error, which is largest at ff; with taps at 0.947 N read 2.03 to 2.11.} -80 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=MREFN W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l31 lab=refn}
 C {devices/lab_pin.sym} -20 -30 0 0 {name=l32 lab=vbn}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 680 -200 0 0 {name=l48 lab=refn}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l49 lab=source}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l50 lab=vss}
 T {1/4 of a main device, same L} 640 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 0 0 0 {name=MTAIL W=10 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 550 0 0 0 {name=MTAIL W=9 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 570 -30 0 1 {name=l51 lab=tailsrc}
 C {devices/lab_pin.sym} 530 0 0 0 {name=l52 lab=tail}
 C {devices/lab_pin.sym} 570 30 0 1 {name=l53 lab=vss}
@@ -203,12 +203,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -50 0 0 {name=CCMD W=22 L=22 MF=1 model=c
 C {devices/lab_pin.sym} 2300 -80 0 1 {name=l107 lab=cmdrain}
 C {devices/lab_pin.sym} 2300 -20 0 1 {name=l108 lab=vss}
 T {1 pF, steadies the follower loop} 2240 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -50 0 0 {name=MCMT W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -50 0 0 {name=MCMT W=1.125 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -80 0 1 {name=l109 lab=cmtaild}
 C {devices/lab_pin.sym} 1980 -50 0 0 {name=l110 lab=tail}
 C {devices/lab_pin.sym} 2020 -20 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 2020 -50 0 1 {name=l112 lab=vss}
-T {1/10 of the replica tail} 1940 -5 0 0 0.2 0.2 {}
+T {1/8 of the replica tail, so the loads
+reach the pair current at ss} 1940 -5 0 0 0.2 0.2 {}
 T {The pfet loads need VSG near 1.25 V at ss, which leaves rcmo below
 the pair sources. The follower keeps MCM1 saturated at every corner.
 MCMT runs from tail, not vbn, so the loads can always carry the tail current.
@@ -341,12 +342,12 @@ C {devices/lab_pin.sym} 4020 -220 0 1 {name=l183 lab=auxcs}
 C {devices/lab_pin.sym} 4020 -250 0 1 {name=l184 lab=vss}
 T {half a main device, with RAUXA/B
 holds auxc near the main mid level} 3940 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -50 0 0 {name=MAUXT W=6.9 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -50 0 0 {name=MAUXT W=6.45 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -80 0 1 {name=l185 lab=auxc}
 C {devices/lab_pin.sym} 3980 -50 0 0 {name=l186 lab=tail}
 C {devices/lab_pin.sym} 4020 -20 0 1 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 4020 -50 0 1 {name=l188 lab=vss}
-T {0.17 of the main tail sets the aux current} 3940 -5 0 0 0.2 0.2 {}
+T {0.18 of the main tail sets the aux current} 3940 -5 0 0 0.2 0.2 {}
 T {The main aux tail runs with VSD near 0.3 V at ss, so a plain diode on vaux
 (VSD = VSG, about 1.4 V) left vaux at 0.23 V and MAUXT near triode. The follower
 takes vaux from below auxd, and MAUXC with RAUXA/B sets the MAUXT drain near the
@@ -427,11 +428,11 @@ C {devices/lab_pin.sym} 4450 70 0 1 {name=l929 lab=auxcmid}
 C {devices/lab_pin.sym} 4450 130 0 1 {name=l930 lab=auxc}
 C {devices/lab_pin.sym} 4430 100 0 0 {name=l931 lab=vss}
 T {main R half} 4390 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2150 100 0 0 {name=RCMT W=0.69 L=42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2150 100 0 0 {name=RCMT W=0.69 L=33.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2150 70 0 1 {name=l932 lab=cmtail}
 C {devices/lab_pin.sym} 2150 130 0 1 {name=l933 lab=cmtaild}
 C {devices/lab_pin.sym} 2130 100 0 0 {name=l934 lab=vss}
-T {20 k, bounds MCMT as RSRCA/B bound MTAIL} 2090 145 0 0 0.2 0.2 {}
+T {16 k, bounds MCMT as RSRCA/B bound MTAIL} 2090 145 0 0 0.2 0.2 {}
 T {RSRCA/B copy the main cell's drop from sa to mid, so MTAIL sees the
 main tail's VDS. They also bound the replica current when vtail is high,
 so RCMT bounds MCMT in proportion. Without RCMT the CMFB tail outgrew the
