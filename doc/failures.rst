@@ -87,11 +87,12 @@ the README gives the present figures with their run.
    ``signoff sim signoff/junco.toml replica_loop --corner ff --at
    vcm=1.14`` failed (its loop gain started at 180 deg), while the startup
    bench still reported a settled tail, because it measures settling, not
-   the level. A 20 kohm resistor (RCMT, ten times R for a tenth of the
-   tail current) now bounds MCMT in the same proportion. With 5 kohm the
-   loop still latched at ff after the tail line was pulled to the rail
-   for 400 ns in a transient deck; with 20 kohm it recovered at tt, ss, ff
-   and both vcm limits.
+   the level. A resistor in the drain of MCMT (RCMT, now 16 kohm for an
+   eighth of the replica tail current) bounds MCMT in the same proportion.
+   With 5 kohm the loop still latched at ff after the tail line was pulled
+   to the rail for 400 ns in a transient deck (not kept); with RCMT in
+   proportion it recovered at tt, ss, ff, sf and fs, at the crossings with
+   the passives at the opposite extreme, and at both vcm limits.
 
 1.9 Error amplifier output range sets a floor on vtail
    A tail of W/L = 160 lowered vtail to 0.70 V at ff, below the level at
