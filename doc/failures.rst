@@ -143,7 +143,7 @@ the README gives the present figures with their run.
    ss devices, low R and C and vcm at 1.26 V (headroom bench). The
    auxiliary pair is now W = 40 um at L = 0.15 um, in weak inversion, which
    lowers its VSG by about 80 mV, and the smallest margin at that crossing
-   is 0.066 V.
+   is 0.060 V.
 
 1.13 Replica CMFB out of range at ss under mismatch
    The replica loads MLOADP and MLOADN can carry at most 4.8 times the
