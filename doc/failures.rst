@@ -65,6 +65,97 @@ the README gives the present figures with their run.
    instead of raising N, which would weaken the cancellation of condition
    3.16.
 
+1.7 Main pair in weak inversion too nonlinear
+   To give the merged tail its headroom the main pair was first widened to
+   W = 400 um at L = 1 um (gm/ID near 21). Each resistor half then drops
+   only 0.1 V, but the plain cell read -43.2 dBc at tt against -58.0 dBc
+   before (``signoff sim signoff/junco.toml cell_im3 --corner tt --samples
+   0``), and with the taps unchanged N read 2.15 to 2.23, mostly from the
+   replica pair's compression under V_ref. W = 100 um at L = 1 um read
+   -50.4 dBc plain. The pair is
+   now W = 180 um at L = 1.5 um (W/L = 120, gm/ID near 18), which reads
+   -48.7 dBc plain and -69.7 dBc with the auxiliary pair at tt.
+
+1.8 Replica latched with vtail at the rail
+   Two resistor halves were put between the replica pair and its tail, and
+   two more in the auxiliary reference branch, so that the replica tails
+   see the main tail's VDS. At ff with vcm at 1.14 V the loop then locked
+   with vtail at 1.66 V: the replica current was bounded by the new
+   resistors while the replica CMFB tail MCMT kept growing with vtail, so
+   the CMFB lifted the replica outputs to 1.37 V, the error amplifier's
+   input pair left saturation and V_R settled at 83 mV against a 42 mV tap.
+   ``signoff sim signoff/junco.toml replica_loop --corner ff --at
+   vcm=1.14`` failed (its loop gain started at 180 deg), while the startup
+   bench still reported a settled tail, because it measures settling, not
+   the level. A resistor in the drain of MCMT (RCMT, now 16 kohm for an
+   eighth of the replica tail current) bounds MCMT in the same proportion.
+   With 5 kohm the loop still latched at ff after the tail line was pulled
+   to the rail for 400 ns in a transient deck (not kept); with RCMT in
+   proportion it recovered at tt, ss, ff, sf and fs, at the crossings with
+   the passives at the opposite extreme, and at both vcm limits.
+
+1.9 Error amplifier output range sets a floor on vtail
+   A tail of W/L = 160 lowered vtail to 0.70 V at ff, below the level at
+   which the error amplifier's cascode and input pair stay saturated. V_R
+   then settled 16 % above its tap at ff and N read 2.13, 2.14 and 2.32 at
+   tt, ss and ff (``signoff sim signoff/junco.toml replica_loop --corner
+   tt,ss,ff``). The tail is W/L = 72 (vtail 0.79 V at ff), its loop gain is
+   set by a 0.2 pF capacitor on vtail in each cell (C5), and RCASC is
+   21 kohm so that the cascode and the input pair share what is left. The
+   gain error at ff is now 7 % and is taken out by the taps together with
+   the compression, which goes the other way.
+
+1.10 N re-centred
+   With the new pair the taps at 0.947 of V_ref gave N = 2.01 to 2.08 over
+   tt, ss and ff and vcm 1.14 to 1.26 V, and 2.01 to 2.11 once the replica
+   CMFB tail was enlarged (1.13). The taps are now at 0.901 (RTRIMP and
+   RTRIMN at L = 3.3 um) and N reads 1.948 to 2.046 over tt, ss, ff, sf
+   and fs and both vcm limits (``signoff sim signoff/junco.toml
+   replica_loop --corner tt,ss,ff,sf,fs --at vcm=1.14,1.26``). The highest
+   value is at ff with vcm at 1.26 V, where the error amplifier has the
+   least output range.
+
+1.11 Cancellation under mismatch follows N
+   The first 20-sample run of cell_im3 after the resize (tails at
+   L = 0.18 um, auxiliary current 3/32 of the main tail) read 0.8 dB in its
+   lowest sample. The samples with the least auxiliary gain are those whose
+   N is 8 to 10 % high (gm of 2.14 to 2.20 mS against 1.95 mS), since the
+   cancelling term goes as N to the fourth power. The short tail copies
+   were replaced by L = 0.5 um ones, and the auxiliary current was set to
+   centre the null on the mismatch spread of N rather than on the nominal
+   cell. With MAUXT at 0.156, 0.17 and 0.19 of the main tail the lowest of
+   20 samples read 8.3, 9.9 and 6.0 dB, in runs of a copy of the cell_im3
+   deck that also prints the DUT's operating point. After the changes of
+   1.10 and 1.13, ``signoff sim signoff/junco.toml cell_im3 --corner tt
+   --samples 20`` reads 9.7 dB with MAUXT at 0.172 and 10.8 dB at 0.179,
+   the value kept. The spread of N itself is 4.8 % (1 sigma) at tt
+   (``signoff sim signoff/junco.toml replica_loop --corner tt --samples
+   20``). With MAUXT at 1/8 of the main tail the replica's vaux loads MFFP
+   and MFFN carried only a quarter of the replica current, and in 2 of 20
+   samples at ss (same copy of the deck) the replica CMFB ran out of range,
+   the replica outputs fell to 0.72 V and the auxiliary gain read -13 dB.
+   MAUXT is now 0.179 of the main tail, and the CMFB range itself is
+   treated in 1.13.
+
+1.12 Auxiliary tail near triode at ss
+   The higher source level of the new pair took the auxiliary tail M7 and
+   its replica copy MAUXI to between -0.04 and -0.09 V of VDS - VDSAT with
+   ss devices, low R and C and vcm at 1.26 V (headroom bench). The
+   auxiliary pair is now W = 40 um at L = 0.15 um, in weak inversion, which
+   lowers its VSG by about 80 mV, and the smallest margin at that crossing
+   is 0.060 V.
+
+1.13 Replica CMFB out of range at ss under mismatch
+   The replica loads MLOADP and MLOADN can carry at most 4.8 times the
+   replica CMFB tail MCMT, and with the new pair they carry about two
+   thirds of the replica current. In 1 of 20 samples at ss the CMFB ran
+   out of range from enable, the replica outputs settled at 0.78 V against
+   vcm at 1.20 V and the G_M1*R loop read 36.7 deg of phase margin
+   (``signoff sim signoff/junco.toml replica_loop --corner ss --samples
+   20``, and a transient copy of that deck from enable). MCMT is now 1/8 of
+   the replica tail instead of 1/10 (W = 1.125 um, RCMT 16 kohm), and the
+   replica outputs stay between 1.13 and 1.20 V in the same 20 samples.
+
 2. Capacitor bank
 =================
 
@@ -365,7 +456,11 @@ below with the attempts made on it, in order. The figures are from
      - 1: resistor R under the replica tail and a new trim, N at 2.00 but
        start-up at ff 3.98 us, not taken. 2: merged tail W = 80 um with its
        copies and a larger mirror capacitor, N at 2.02 but start-up at ff
-       3.55 us and no auxiliary gain at ff, not taken. Open.
+       3.55 us and no auxiliary gain at ff, not taken. 3: main pair at
+       W/L = 120, replica tails at the main tail's VDS through copies of the
+       resistor halves, taps at 0.923, N = 1.997 to 2.042 over tt, ss, ff
+       and vcm 1.14 to 1.26 V (met at the corners; the 3-sigma mismatch
+       band is not met, see 1.11).
    * - cutoff_error
      - 9.5 % at ss after the transconductor changed
      - 1: terminations and bank units rescaled to the new Gm, 3.3 % at
