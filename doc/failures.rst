@@ -370,3 +370,57 @@ below with the attempts made on it, in order. The figures are from
      - 9.5 % at ss after the transconductor changed
      - 1: terminations and bank units rescaled to the new Gm, 3.3 % at
        ss (met).
+
+7. Layout
+=========
+
+7.1 Degeneration halves split into series segments
+   The common centroid of R1 and R2 (dummy, R1, R2, R2, R1, dummy) needs
+   each half as two devices, R1A with R1B and R2A with R2B. Each
+   res_high_po segment carries its own head resistance of about 115 ohm at
+   W = 2.85 um, so two segments of half the length (L = 3.76 um) would
+   read about 14 % high. The segments are L = 3.12 um. A plain ngspice
+   operating point of the pair reads 979.6 ohm at tt against 979.2 ohm for
+   the single L = 7.52 um device, and 975.2 and 1007.3 ohm at -20 C and
+   85 C against 966.7 and 1009.5 ohm, because the head and the body have
+   different temperature coefficients. The replica's load units RL1 to
+   RL4 are still single L = 7.52 um devices, so they differ from the
+   cell's halves by up to 0.9 % over temperature.
+
+7.2 Snake resistors extracted short
+   Magic extracts a serpentine res_high_po_0p35 shorter than its segments
+   add up to. Four segments of l = 20 um read 76.23 um, and two, six and
+   eight segments read 4.03, 3.51 and 3.25 um short, which is
+   4.29 - 0.13*nx um. The layout script stretches each segment by that
+   amount, and the divider units (six segments of 33.92 um) extract at
+   200.01 um against the schematic's 200 um.
+
+7.3 Wells of adjacent pfet rows
+   The first drawing left 0.6 um between the pfet rows of the vdd well,
+   which gave four n-well spacing errors (nwell.2a, 1.27 um) in Magic's
+   DRC of the layout run. Rows of one well now abut, so their wells merge.
+   The auxiliary pair's xa well stays 1.5 um from the vdd well.
+
+7.4 Spines with one connection
+   Ports with a single connection (vtail, vaux, vbn and others) got a
+   metal3 spine no longer than its via2 pad, 0.16 um2 against the
+   0.24 um2 minimum area (met3.6, 15 errors in the same DRC). Every spine
+   is now at least 1 um long.
+
+7.5 Estimated wire loads in the schematic
+   The lvs check of ``signoff run signoff/junco_ota.toml --only
+   drc,lvs,pex`` failed because the schematic holds its estimated wire
+   loads (C_wire_outp and five more), which are ideal capacitors. make
+   layout writes the netlist without them, and the configuration of the
+   drawn cell compares the layout with that netlist. The extraction gives
+   far more capacitance than the estimates. The total extracted
+   capacitance, coupling included, is 77 fF on sa (6 fF estimated), 82 fF
+   on sb, 15 fF on mid (4 fF), 180 fF on outp (15 fF), 184 fF on outn and
+   285 fF on cmg (10 fF). Of the 77 fF on sa, 32 fF couples to sb through
+   the parallel tracks and spines. Of the cmg figure, 77 and 78 fF couple
+   to outp and outn over C3 and C4. Magic counts the metal4 over the
+   metal3 bottom plate of a MIM capacitor on top of the device itself: a
+   lone 27 x 27 um cap_mim_m3_1 extracts with 64.3 fF in parallel with
+   its 1.5 pF, although the capm plate lies between the two metals. The
+   Miller capacitors of the extracted cell are therefore about 4 % larger
+   than drawn.

@@ -42,15 +42,27 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l111 lab=vss}
 T {both tail units merged at mid, so its noise
 is common mode and the replica tail stays a quarter} 1000 50 0 0 0.2 0.2 {}
 T {Degeneration R in two halves} 0 270 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R1 W=2.85 L=7.52 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R1A W=2.85 L=3.12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l116 lab=sa}
-C {devices/lab_pin.sym} 0 390 0 0 {name=l117 lab=mid}
+C {devices/lab_pin.sym} 0 390 0 0 {name=l117 lab=r1m}
 C {devices/lab_pin.sym} -20 360 0 1 {name=l118 lab=vss}
-T {R/2 = 1 kohm (325 ohm/sq), wide for matching} -40 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 360 0 0 {name=R2 W=2.85 L=7.52 model=res_high_po spiceprefix=X mult=1}
+T {R/2 = 1 kohm (325 ohm/sq) as two series segments
+for the common centroid, L = 3.12 so that the
+second head keeps 980 ohm at tt} -40 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 360 0 0 {name=R2A W=2.85 L=3.12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 330 0 0 {name=l119 lab=mid}
-C {devices/lab_pin.sym} 520 390 0 0 {name=l120 lab=sb}
+C {devices/lab_pin.sym} 520 390 0 0 {name=l120 lab=r2m}
 C {devices/lab_pin.sym} 500 360 0 1 {name=l121 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 260 360 0 0 {name=R1B W=2.85 L=3.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 330 0 0 {name=l244 lab=r1m}
+C {devices/lab_pin.sym} 260 390 0 0 {name=l245 lab=mid}
+C {devices/lab_pin.sym} 240 360 0 1 {name=l246 lab=vss}
+T {second segment of R1} 220 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 360 0 0 {name=R2B W=2.85 L=3.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 330 0 0 {name=l247 lab=r2m}
+C {devices/lab_pin.sym} 780 390 0 0 {name=l248 lab=sb}
+C {devices/lab_pin.sym} 760 360 0 1 {name=l249 lab=vss}
+T {second segment of R2} 740 410 0 0 0.2 0.2 {}
 T {R/2 = 1 kohm, common-centroid partner of R1} 480 410 0 0 0.2 0.2 {}
 T {Auxiliary pair and tail} 0 630 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M5 L=0.15 W=3.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
