@@ -385,7 +385,12 @@ below with the attempts made on it, in order. The figures are from
    85 C against 966.7 and 1009.5 ohm, because the head and the body have
    different temperature coefficients. The replica's load units RL1 to
    RL4 are still single L = 7.52 um devices, so they differ from the
-   cell's halves by up to 0.9 % over temperature.
+   cell's halves by up to 0.9 % over temperature. On the schematic the
+   split moves aux_im3_gain from 21.9, 23.1 and 12.9 dB to 23.0, 23.6 and
+   12.6 dB at tt, ss and ff, and the lowest of the 20 mismatch samples at
+   tt from 5.01 to 5.10 dB (``signoff sim signoff/junco.toml cell_im3
+   --corner tt,ss,ff -j 2`` after the split, and the same bench on the
+   netlist before it).
 
 7.2 Snake resistors extracted short
    Magic extracts a serpentine res_high_po_0p35 shorter than its segments
