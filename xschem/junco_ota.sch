@@ -196,18 +196,18 @@ C {devices/lab_pin.sym} 1540 1800 0 1 {name=l201 lab=cmd}
 C {devices/lab_pin.sym} 1580 1770 0 0 {name=l202 lab=vdd}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l203 lab=vdd}
 T {matched to M15} 1520 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 1800 0 0 {name=M17 L=2 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1800 0 0 {name=M17 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1770 0 0 {name=l204 lab=cmt}
 C {devices/lab_pin.sym} 2060 1800 0 1 {name=l205 lab=vbn}
 C {devices/lab_pin.sym} 2100 1830 0 0 {name=l206 lab=vss}
 C {devices/lab_pin.sym} 2100 1800 0 0 {name=l207 lab=vss}
-T {1.5 n units on vbn, 15 uA, sets the crossover
-so that node 3 keeps 59 deg at code 15} 2040 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1800 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {one n unit on vbn, 10 uA, sets the crossover
+so that node 3 keeps 61 deg at code 15} 2040 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1800 0 0 {name=C3 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 1770 0 0 {name=l208 lab=outp}
 C {devices/lab_pin.sym} 2600 1830 0 0 {name=l209 lab=cmg}
 T {Miller, 1.5 pF, splits the load-gate and output poles} 2560 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 1800 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 1800 0 0 {name=C4 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 1770 0 0 {name=l210 lab=outn}
 C {devices/lab_pin.sym} 3120 1830 0 0 {name=l211 lab=cmg}
 T {Miller, matched to C3} 3080 1850 0 0 0.2 0.2 {}
