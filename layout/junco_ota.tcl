@@ -12,16 +12,17 @@ units microns
 # first; MIM nets are top plate first. A snake's nf is its segment count.
 #          kind    W      L      nf   units  nets
 set table {
-    M1     nfet    50     1      10   5      {outn inp sa}
-    M2     nfet    50     1      10   5      {outp inn sb}
-    M3     nfet    40     0.5    8    1      {mid vtail vss}
+    M1     nfet    180    1.5    36   12     {outn inp sa}
+    M2     nfet    180    1.5    36   12     {outp inn sb}
+    M3     nfet    36     0.5    16   2      {mid vtail vss}
+    C5     mim     10     10     1    1      {vtail vss}
     R1A    res     2.85   3.12   1    1      {r1m sa}
     R1B    res     2.85   3.12   1    1      {r1m mid}
     R2A    res     2.85   3.12   1    1      {r2m mid}
     R2B    res     2.85   3.12   1    1      {r2m sb}
-    M5     pfet    3.7    0.15   1    2      {sb sa xa}
-    M6     pfet    3.7    0.15   1    2      {sa sb xa}
-    M7     pfet    4      1      1    1      {xa vaux xs}
+    M5     pfet    40     0.15   4    4      {sb sa xa}
+    M6     pfet    40     0.15   4    4      {sa sb xa}
+    M7     pfet    8      1      2    1      {xa vaux xs}
     M8     pfet    4      0.15   1    1      {xs auxoff vdd}
     M9     pfet    1      0.15   1    1      {auxoff auxen vdd}
     M10    nfet    0.42   0.15   1    1      {auxoff auxen vss}
@@ -41,7 +42,7 @@ set table {
     M14    nfet    24     1      6    2      {cmo ref cmt}
     M15    pfet    16     1      4    2      {cmd cmd vdd}
     M16    pfet    16     1      4    2      {cmo cmd vdd}
-    M17    nfet    8      2      2    1      {cmt vbn vss}
+    M17    nfet    4      2      1    1      {cmt vbn vss}
     C3     mim     27     27     1    1      {outp cmg}
     C4     mim     27     27     1    1      {outn cmg}
     M18    pfet    1      0.15   1    1      {cmg en vdd}
@@ -76,14 +77,15 @@ proc alternate {first second} {
 set floor [list \
     dividers {} [concat D:R3 [alternate {R3 R4 R5 R6} {R8 R9 R10 R11}] D:R3] \
     cmfb     {} [concat M17 [centroid M13 M14 [units M13]] M21 M22 M10] \
-    tail     {} [list M3 D:R1A R1A R2A R2B R1B D:R1A] \
-    pair     {} [concat D:M1 [centroid M1 M2 [units M1]] D:M1] \
+    tail     {} [list M3 D:R1A R1A R2A R2B R1B D:R1A M3] \
+    pairb    {} [concat D:M1 [centroid M2 M1 [expr {[units M1] / 2}]] D:M1] \
+    paira    {} [concat D:M1 [centroid M1 M2 [expr {[units M1] / 2}]] D:M1] \
     aux      xa [centroid M5 M6 [units M5]] \
     misc     vdd [concat [centroid M15 M16 [units M15]] M18 M19 M20 M7 M8 M9] \
     loadb    vdd [concat D:M11 [centroid M12 M11 [expr {[units M11] / 2}]] D:M11] \
     loada    vdd [concat D:M11 [centroid M11 M12 [expr {[units M11] / 2}]] D:M11] \
 ]
-set caps {C3 C4 C1 C2}
+set caps {C3 C4 C1 C2 C5}
 
 # ------------------------------------------------------------------ rules
 # spaces and widths in um; tracks of nets not listed are 0.3 wide
@@ -135,7 +137,7 @@ proc unit {name} {
         nfet - pfet {
             set fingers [expr {$nf >= $units ? $nf / $units : 1}]
             if {$fingers * $units != max($nf, $units)} { error "$name: $nf fingers in $units units" }
-            set w [expr {$W / ($fingers * $units)}]
+            set w [expr {double($W) / ($fingers * $units)}]
             return [list sky130_fd_pr__${kind}_01v8 w $w l $L nf $fingers guard 0 topc 1 botc 0]
         }
         res {

@@ -243,28 +243,3 @@ C {devices/lab_pin.sym} 2060 2160 0 1 {name=l229 lab=en}
 C {devices/lab_pin.sym} 2100 2190 0 0 {name=l230 lab=vss}
 C {devices/lab_pin.sym} 2100 2160 0 0 {name=l231 lab=vss}
 T {opens the reference divider, matched to M21} 2040 2210 0 0 0.2 0.2 {}
-T {Wire loads} 0 2430 0 0 0.35 0.35 {}
-C {devices/capa.sym} 0 2520 0 0 {name=C_wire_outp m=1 value=15f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 2490 0 0 {name=l232 lab=outp}
-C {devices/lab_pin.sym} 0 2550 0 0 {name=l233 lab=vss}
-T {150 um at 0.1 fF/um} -40 2570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 2520 0 0 {name=C_wire_outn m=1 value=15f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 520 2490 0 0 {name=l234 lab=outn}
-C {devices/lab_pin.sym} 520 2550 0 0 {name=l235 lab=vss}
-T {150 um at 0.1 fF/um} 480 2570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 2520 0 0 {name=C_wire_sa m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1040 2490 0 0 {name=l236 lab=sa}
-C {devices/lab_pin.sym} 1040 2550 0 0 {name=l237 lab=vss}
-T {60 um at 0.1 fF/um} 1000 2570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 2520 0 0 {name=C_wire_sb m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1560 2490 0 0 {name=l238 lab=sb}
-C {devices/lab_pin.sym} 1560 2550 0 0 {name=l239 lab=vss}
-T {60 um at 0.1 fF/um} 1520 2570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 2520 0 0 {name=C_wire_mid m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 2490 0 0 {name=l242 lab=mid}
-C {devices/lab_pin.sym} 2600 2550 0 0 {name=l243 lab=vss}
-T {40 um at 0.1 fF/um, R1 and R2 to the tail} 2560 2570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2080 2520 0 0 {name=C_wire_cmg m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2080 2490 0 0 {name=l240 lab=cmg}
-C {devices/lab_pin.sym} 2080 2550 0 0 {name=l241 lab=vss}
-T {100 um at 0.1 fF/um} 2040 2570 0 0 0.2 0.2 {}
