@@ -10,25 +10,70 @@ ven     en     0   {vdd}
 vauxen  auxen  0   {vdd}
 xf      vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd 0 junco
 
+* probe copies of the main tail (M3) and the auxiliary tail (M7)
+* The extracted cell has no device names to read, so each tail is copied
+* here and set to the terminal voltages of its original in a second
+* operating point. The copies carry no current of the filter.
+vgmt    gmt    0   0
+vgat    gat    0   0
+vbat    bat    0   {vdd}
+vdmt_in dmt_in 0 0
+xmt_in  dmt_in gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=16
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdat_in dat_in 0 0
+vsat_in sat_in 0 0
+xat_in  dat_in gat sat_in bat sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdmt_a dmt_a 0 0
+xmt_a  dmt_a gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=16
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdat_a dat_a 0 0
+vsat_a sat_a 0 0
+xat_a  dat_a gat sat_a bat sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdmt_b dmt_b 0 0
+xmt_b  dmt_b gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=16
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdat_b dat_b 0 0
+vsat_b sat_b 0 0
+xat_b  dat_b gat sat_b bat sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdmt_c dmt_c 0 0
+xmt_c  dmt_c gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=16
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdat_c dat_c 0 0
+vsat_c sat_c 0 0
+xat_c  dat_c gat sat_c bat sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdmt_d dmt_d 0 0
+xmt_d  dmt_d gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=16
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdat_d dat_d 0 0
+vsat_d sat_d 0 0
+xat_d  dat_d gat sat_d bat sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set num_threads=1
 op
-
-* main tails
-let main = vector(5)
-let main[0] = @m.xf.xcore.xgm_in.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xgm_in.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let main[1] = @m.xf.xcore.xgm_a.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xgm_a.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let main[2] = @m.xf.xcore.xgm_b.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xgm_b.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let main[3] = @m.xf.xcore.xgm_c.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xgm_c.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let main[4] = @m.xf.xcore.xgm_d.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xgm_d.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-
-* auxiliary tails, pfet: magnitudes
-let aux = vector(5)
-let aux[0] = abs(@m.xf.xcore.xgm_in.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xf.xcore.xgm_in.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let aux[1] = abs(@m.xf.xcore.xgm_a.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xf.xcore.xgm_a.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let aux[2] = abs(@m.xf.xcore.xgm_b.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xf.xcore.xgm_b.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let aux[3] = abs(@m.xf.xcore.xgm_c.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xf.xcore.xgm_c.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let aux[4] = abs(@m.xf.xcore.xgm_d.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xf.xcore.xgm_d.xm7.msky130_fd_pr__pfet_01v8[vdsat])
+let high = @vdd[dc]
+alter vgmt dc = v(xf.vtail)
+alter vgat dc = v(xf.vaux)
+alter vdmt_in dc = v(xf.xcore.xgm_in.mid)
+alter vdat_in dc = v(xf.xcore.xgm_in.xa)
+alter vsat_in dc = v(xf.xcore.xgm_in.xs)
+alter vdmt_a dc = v(xf.xcore.xgm_a.mid)
+alter vdat_a dc = v(xf.xcore.xgm_a.xa)
+alter vsat_a dc = v(xf.xcore.xgm_a.xs)
+alter vdmt_b dc = v(xf.xcore.xgm_b.mid)
+alter vdat_b dc = v(xf.xcore.xgm_b.xa)
+alter vsat_b dc = v(xf.xcore.xgm_b.xs)
+alter vdmt_c dc = v(xf.xcore.xgm_c.mid)
+alter vdat_c dc = v(xf.xcore.xgm_c.xa)
+alter vsat_c dc = v(xf.xcore.xgm_c.xs)
+alter vdmt_d dc = v(xf.xcore.xgm_d.mid)
+alter vdat_d dc = v(xf.xcore.xgm_d.xa)
+alter vsat_d dc = v(xf.xcore.xgm_d.xs)
 
 * replica tail copies: pair, CMFB and auxiliary reference tails, auxiliary injection
 let replica = vector(4)
@@ -36,20 +81,37 @@ let replica[0] = @m.xf.xcore.xreplica.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.
 let replica[1] = @m.xf.xcore.xreplica.xmcmt.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xreplica.xmcmt.msky130_fd_pr__nfet_01v8[vdsat]
 let replica[2] = @m.xf.xcore.xreplica.xmauxt.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xreplica.xmauxt.msky130_fd_pr__nfet_01v8[vdsat]
 let replica[3] = abs(@m.xf.xcore.xreplica.xmauxi.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xf.xcore.xreplica.xmauxi.msky130_fd_pr__pfet_01v8[vdsat])
+let replica_cmt_id = @m.xf.xcore.xreplica.xmcmt.msky130_fd_pr__nfet_01v8[id]
+let replica_auxi_id = abs(@m.xf.xcore.xreplica.xmauxi.msky130_fd_pr__pfet_01v8[id])
+
+* probe copies at their originals' voltages
+op
+let main = vector(5)
+let aux = vector(5)
+let main[0] = @m.xmt_in.msky130_fd_pr__nfet_01v8[vds] - @m.xmt_in.msky130_fd_pr__nfet_01v8[vdsat]
+let aux[0] = abs(@m.xat_in.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xat_in.msky130_fd_pr__pfet_01v8[vdsat])
+let main[1] = @m.xmt_a.msky130_fd_pr__nfet_01v8[vds] - @m.xmt_a.msky130_fd_pr__nfet_01v8[vdsat]
+let aux[1] = abs(@m.xat_a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xat_a.msky130_fd_pr__pfet_01v8[vdsat])
+let main[2] = @m.xmt_b.msky130_fd_pr__nfet_01v8[vds] - @m.xmt_b.msky130_fd_pr__nfet_01v8[vdsat]
+let aux[2] = abs(@m.xat_b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xat_b.msky130_fd_pr__pfet_01v8[vdsat])
+let main[3] = @m.xmt_c.msky130_fd_pr__nfet_01v8[vds] - @m.xmt_c.msky130_fd_pr__nfet_01v8[vdsat]
+let aux[3] = abs(@m.xat_c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xat_c.msky130_fd_pr__pfet_01v8[vdsat])
+let main[4] = @m.xmt_d.msky130_fd_pr__nfet_01v8[vds] - @m.xmt_d.msky130_fd_pr__nfet_01v8[vdsat]
+let aux[4] = abs(@m.xat_d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xat_d.msky130_fd_pr__pfet_01v8[vdsat])
 
 * A loop that failed to start leaves every tail off with a wide margin, so
 * the figures are printed only when the weakest tail carries current.
 let current = vector(4)
-let current[0] = @m.xf.xcore.xgm_in.xm3.msky130_fd_pr__nfet_01v8[id]
-let current[1] = abs(@m.xf.xcore.xgm_in.xm7.msky130_fd_pr__pfet_01v8[id])
-let current[2] = @m.xf.xcore.xreplica.xmcmt.msky130_fd_pr__nfet_01v8[id]
-let current[3] = abs(@m.xf.xcore.xreplica.xmauxi.msky130_fd_pr__pfet_01v8[id])
+let current[0] = @m.xmt_in.msky130_fd_pr__nfet_01v8[id]
+let current[1] = abs(@m.xat_in.msky130_fd_pr__pfet_01v8[id])
+let current[2] = op1.replica_cmt_id
+let current[3] = op1.replica_auxi_id
 let current_min_ua = vecmin(current) * 1e6
 echo "tail_current_min_ua = $&current_min_ua"
 
 let margin_main = vecmin(main)
 let margin_aux = vecmin(aux)
-let margin_replica = vecmin(replica)
+let margin_replica = vecmin(op1.replica)
 let margin = margin_main
 if margin_aux < margin
   let margin = margin_aux

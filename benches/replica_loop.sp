@@ -37,8 +37,10 @@ vholdp  holdp  vcm 0
 vholdn  holdn  vcm 0
 
 * the degeneration resistor's value at this corner, from a copy of its halves
-xrcopya rtop   rmid 0 sky130_fd_pr__res_high_po W=2.85 L=7.52 mult=1
-xrcopyb rmid   0    0 sky130_fd_pr__res_high_po W=2.85 L=7.52 mult=1
+xrcopya rtop   rm1  0 sky130_fd_pr__res_high_po W=2.85 L=3.12 mult=1
+xrcopyb rm1    rmid 0 sky130_fd_pr__res_high_po W=2.85 L=3.12 mult=1
+xrcopyc rmid   rm2  0 sky130_fd_pr__res_high_po W=2.85 L=3.12 mult=1
+xrcopyd rm2    0    0 sky130_fd_pr__res_high_po W=2.85 L=3.12 mult=1
 vrcopy  rtop   0    0.1
 
 .control
@@ -50,12 +52,35 @@ setplot const
 let high = @vdd[dc]
 let rdeg = 0
 let gmain = 0
-* N = G_M1*R, with G_M1 half the gm of one main device at its operating
-* point. The AC drain current is not used for G_M1 because the moving source
-* adds a body term to it.
+let id_dm = 0
+let vg_dm = 0
+let vs_dm = 0
+let id_cm = 0
+let vg_cm = 0
+let vs_cm = 0
 op
 let const.rdeg = 0.1 / abs(i(vrcopy))
-let const.gmain = @m.xcell.xm2.msky130_fd_pr__nfet_01v8[gm]
+
+* G_M1 from the terminals of one main device
+* The drain current of XM2 is read in vholdp, with its drain and bulk at AC
+* ground, so i = gm*vg - (gm + gmb + gds)*vs. A differential and a
+* common-mode run give two such equations, and the pair is solved for gm.
+* Device names are not used because the extracted cell has none of them.
+ac lin 1 1 1
+let const.id_dm = -real(i(vholdp))
+let const.vg_dm = real(v(celln))
+let const.vs_dm = real(v(xcell.sb))
+alter vcelln acphase = 0
+ac lin 1 1 1
+let const.id_cm = -real(i(vholdp))
+let const.vg_cm = real(v(celln))
+let const.vs_cm = real(v(xcell.sb))
+alter vcelln acphase = 180
+let const.gmain = (const.id_dm * const.vs_cm - const.id_cm * const.vs_dm) / (const.vg_dm * const.vs_cm - const.vg_cm * const.vs_dm)
+let gm_main_ms = const.gmain * 1e3
+echo "gm_main_ms = $&gm_main_ms"
+
+* N = G_M1*R, with G_M1 half the gm of one main device
 ac lin 1 1k 1k
 let n_main = const.gmain / 2 * const.rdeg
 echo "n_main = $&n_main"

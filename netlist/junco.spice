@@ -5,9 +5,9 @@
 * ==============================================================================
 * Bank sizes, shared with the cell testbench
 * ==============================================================================
-.param bank1_side = 11.71  bank1_nfix = 7  bank1_ngnd = 0
-.param bank2_side = 16.32  bank2_nfix = 8  bank2_ngnd = 0
-.param bank3_side = 11.73  bank3_nfix = 5   bank3_ngnd = 1
+.param bank1_side = 11.05  bank1_nfix = 7  bank1_ngnd = 0
+.param bank2_side = 15.40  bank2_nfix = 8  bank2_ngnd = 0
+.param bank3_side = 11.07  bank3_nfix = 5   bank3_ngnd = 1
 .param term_l = 7.51
 
 * ==============================================================================
