@@ -43,9 +43,7 @@ clean:
 
 # ------------------------------------------------------------------ layout
 # Magic's load picks up any .mag left in its folder, so every run of the
-# layout script starts from an empty build/layout. LVS compares the layout
-# with the netlist less its estimated wire loads, which are ideal
-# capacitors that the extraction replaces.
+# layout script starts from an empty build/layout.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
@@ -82,11 +80,22 @@ records: netlists
 	    | tee build/records/cmfb_levels.txt
 
 # ------------------------------------------------------------------ mismatch records
-# 100-sample distributions of the cell's auxiliary gain at tt and ff.
+# 100-sample distributions of the cell's auxiliary gain at tt and ff, on the
+# schematic. An extracted transient takes minutes, so the extraction's own
+# distribution is the 20-sample row of every sign-off run.
 .PHONY: mismatch
 mismatch: netlists
 	mkdir -p build/records
-	$(SIM) cell_im3 --corner tt --samples 100 -j 2 --out build/records/cell_im3_mismatch_tt \
+	$(SIM) cell_im3 --schematic --corner tt --samples 100 -j 2 --out build/records/cell_im3_mismatch_tt \
 	    | tee build/records/cell_im3_mismatch_tt.txt
-	$(SIM) cell_im3 --corner ff --samples 100 -j 2 --out build/records/cell_im3_mismatch_ff \
+	$(SIM) cell_im3 --schematic --corner ff --samples 100 -j 2 --out build/records/cell_im3_mismatch_ff \
 	    | tee build/records/cell_im3_mismatch_ff.txt
+
+# ------------------------------------------------------------------ crossing records
+# Each block's shortest bench at the crossings of process, supply,
+# temperature and passives, on the extracted cell.
+.PHONY: crossings
+crossings: netlists layout
+	mkdir -p build/records
+	signoff sim benches/records/crossings.toml cutoff cell_im3 replica_loop cmfb_loop startup headroom \
+	    --samples 0 -j 4 --out build/records/crossings | tee build/records/crossings.txt

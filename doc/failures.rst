@@ -173,6 +173,18 @@ the README gives the present figures with their run.
    nfet_01v8 at L = 20 um stops at ss and -20 C with "Pclm is not
    positive". No device of the project is longer than 16 um.
 
+2.3 Cutoff low on the extracted cell
+   With the extracted junco_ota in the filter the cutoff bench chose
+   code 0 at ss and read 9.22 MHz (-7.8 %), and tt needed code 4, because
+   the extraction loads each node with more than the estimated wires did.
+   About 45 % of a node's capacitance at code 0 is now the cells' own (the
+   main pair's gates and the loads' drains), so a bank change moves the
+   cutoff by about half as much. The three bank units were scaled by the
+   same factor in two steps, to sides of 11.05, 15.40 and 11.07 um, which
+   puts the extremes of the bank at -2.0 % (ss, code 0) and +1.9 % (ff,
+   code 15). The largest step reads 3.45, 3.48 and 3.35 % at tt, ss and ff
+   (``signoff sim signoff/junco.toml cutoff --corner tt,ss,ff -j 3``).
+
 3. Bias and replica
 ===================
 
@@ -415,6 +427,46 @@ the README gives the present figures with their run.
    second-order loop is its step overshoot. The kicks read 0.5 to 15.0 % at
    tt (``signoff sim signoff/junco.toml cm_step --corner tt -j 2``).
 
+2.4 Cutoff spread at the temperature crossings
+   The cutoff bench chooses the code at each corner, so a crossing is a
+   wider process and temperature spread for the bank to cover. On the
+   extracted cell code 0 reads 9.29 MHz at ss and 85 C and 15.97 MHz at
+   ff, -20 C and 1.62 V, a ratio of 1.72. The replica holds G_M1*R, so Gm
+   follows 1/R, and res_high_po rises by about 3.3 % from -20 C to 85 C
+   (7.1), which with the MIM's own spread makes the slow corner slowest hot
+   and the fast corner fastest cold. Both crossings within 5 % need a bank
+   span of 1.72 x 0.95/1.05 = 1.56 with both ends exactly at the limit. A
+   4-bit binary bank spans 1 + 15 u/C0, where u/C0 is set by the first
+   step, so the span is 1.56 only with the first step at about 3.75 % and
+   no margin at either end. The widened bank of attempt 3 in section 6
+   reached -5.3 % and +3.9 % with the step at ss at 4.02 %. Both
+   crossings stay as rows of the project's own in signoff/junco.toml,
+   marked out of reach with their attempts, at -7.1 % and +6.7 %
+   (``signoff sim signoff/junco.toml cutoff --corner ss --at temp=85``
+   and ``--corner ff --at temp=-20 --at vdd=1.62``). The bank is 4-bit by
+   the specification, so only a smaller spread would close the gap, for
+   example a Gm reference whose temperature coefficient cancels the
+   resistor's.
+
+5.12 Device probes missing in the extracted cell
+   The first sign-off run with the extracted junco_ota voided replica_n
+   and tail_headroom at every corner, because the extraction numbers each
+   finger as a device of its own and names none of them as the schematic
+   does (@m.xcell.xm2 and @m.xf.xcore.xgm_in.xm3 do not exist there). The
+   replica_loop bench now reads G_M1 from the terminals of XM2. The drain
+   current in the hold source is gm*vg - (gm + gmb + gds)*vs with the drain
+   and bulk at AC ground, and a differential and a common-mode run at 1 Hz
+   give two such equations for gm. On the schematic it reads 1.9595 mS at
+   tt and 2.2533 mS at ff against 1.9629 and 2.2579 mS from the device's
+   own gm, 0.2 % lower because of the device's source resistance. The
+   headroom bench places copies of the main and auxiliary tails beside the
+   filter, sets them to the voltages of each cell's tail nets from a first
+   operating point and reads VDS - VDSAT from the copies. On the schematic
+   the copies give the same margins as the devices to five digits
+   (0.19847 and 0.14258 V for the main tails at tt and ff), and on the
+   extraction 0.19755 and 0.13779 V. The replica and the bias stay
+   schematic, so their devices are still read by name.
+
 6. Attempts at missed rows
 ==========================
 
@@ -465,6 +517,18 @@ below with the attempts made on it, in order. The figures are from
      - 9.5 % at ss after the transconductor changed
      - 1: terminations and bank units rescaled to the new Gm, 3.3 % at
        ss (met).
+   * - cutoff_error
+     - 7.8 % at ss with the extracted cell
+     - 1: bank units scaled down in two steps (2.3), 2.0 % at ss and 1.9 %
+       at ff (met).
+   * - crossing_cutoff_ss_hot and crossing_cutoff_ff_cold
+     - -9.4 % at ss and 85 C (code 0) on the schematic
+     - 1: transconductor at W/L = 120 with N re-centred, -7.1 % at ss and
+       85 C, +3.2 % at ff, -20 C and 1.62 V (code 15), on the schematic.
+       2: banks re-centred on the extracted cell (2.3), -7.1 % and +6.7 %.
+       3: banks widened to nfix 6, 7 and 4 with 5.6 % larger units,
+       -5.3 % and +3.9 %, but the largest step at ss reads 4.02 %, so it
+       was not taken. Out of reach (2.4).
 
 7. Layout
 =========
@@ -510,9 +574,10 @@ below with the attempts made on it, in order. The figures are from
 7.5 Estimated wire loads in the schematic
    The lvs check of ``signoff run signoff/junco_ota.toml --only
    drc,lvs,pex`` failed because the schematic holds its estimated wire
-   loads (C_wire_outp and five more), which are ideal capacitors. make
-   layout writes the netlist without them, and the configuration of the
-   drawn cell compares the layout with that netlist. The extraction gives
+   loads (C_wire_outp and five more), which are ideal capacitors. They are
+   now removed from the schematic, since the extraction carries the
+   cell's own wiring, and only the wires between cells stay in
+   junco_core as estimates. The extraction gives
    far more capacitance than the estimates. The total extracted
    capacitance, coupling included, is 77 fF on sa (6 fF estimated), 82 fF
    on sb, 15 fF on mid (4 fF), 180 fF on outp (15 fF), 184 fF on outn and
@@ -524,3 +589,16 @@ below with the attempts made on it, in order. The figures are from
    its 1.5 pF, although the capm plate lies between the two metals. The
    Miller capacitors of the extracted cell are therefore about 4 % larger
    than drawn.
+
+7.6 Circuit fault inside the drawn cell
+   The planted fault that uncrosses the auxiliary pair patched the
+   schematic of junco_ota, which the whole-filter benches no longer
+   simulate once the cell is extracted, so the fault could no longer move
+   aux_im3_gain in signoff/junco.toml (and its context no longer applied
+   after the resize). That patch now belongs to the configuration of the
+   drawn cell, where the layout no longer matches the patched schematic.
+   The circuit fault of the whole filter is a slip in the capacitor bank,
+   which stays schematic: the first and last code pins trade places in its
+   port list, and the largest step reads 27.3 % at tt against 4 %
+   (``signoff sim signoff/junco.toml cutoff --corner tt`` on the patched
+   copy).
