@@ -10,10 +10,12 @@ units microns
 # ------------------------------------------------------------------ sizes
 # MOS nets are drain, gate, source; resistor nets are top (or left) end
 # first; MIM nets are top plate first. A snake's nf is its segment count.
+# M3 keeps the 2.25 um fingers of its replica copy MTAIL, because a wider
+# finger carries more current at the same vtail and moves N.
 #          kind    W      L      nf   units  nets
 set table {
-    M1     nfet    180    1.5    36   12     {outn inp sa}
-    M2     nfet    180    1.5    36   12     {outp inn sb}
+    M1     nfet    180    1.5    12   12     {outn inp sa}
+    M2     nfet    180    1.5    12   12     {outp inn sb}
     M3     nfet    36     0.5    16   2      {mid vtail vss}
     C5     mim     10     10     1    1      {vtail vss}
     R1A    res     2.85   3.12   1    1      {r1m sa}
@@ -26,8 +28,8 @@ set table {
     M8     pfet    4      0.15   1    1      {xs auxoff vdd}
     M9     pfet    1      0.15   1    1      {auxoff auxen vdd}
     M10    nfet    0.42   0.15   1    1      {auxoff auxen vss}
-    M11    pfet    120    1.5    24   12     {outp cmg vdd}
-    M12    pfet    120    1.5    24   12     {outn cmg vdd}
+    M11    pfet    120    1.5    12   12     {outp cmg vdd}
+    M12    pfet    120    1.5    12   12     {outn cmg vdd}
     R3     snake   0.35   200    6    1      {sns outp}
     R4     snake   0.35   200    6    1      {sns outn}
     R5     snake   0.35   200    6    1      {snsd1 sns}
@@ -38,10 +40,10 @@ set table {
     R11    snake   0.35   200    6    1      {refb refd1}
     C1     mim     8      8      1    1      {outp sns}
     C2     mim     8      8      1    1      {outn sns}
-    M13    nfet    24     1      6    2      {cmd sns cmt}
-    M14    nfet    24     1      6    2      {cmo ref cmt}
-    M15    pfet    16     1      4    2      {cmd cmd vdd}
-    M16    pfet    16     1      4    2      {cmo cmd vdd}
+    M13    nfet    24     1      4    2      {cmd sns cmt}
+    M14    nfet    24     1      4    2      {cmo ref cmt}
+    M15    pfet    16     1      2    2      {cmd cmd vdd}
+    M16    pfet    16     1      2    2      {cmo cmd vdd}
     M17    nfet    4      2      1    1      {cmt vbn vss}
     C3     mim     27     27     1    1      {outp cmg}
     C4     mim     27     27     1    1      {outn cmg}
@@ -73,7 +75,8 @@ proc alternate {first second} {
 }
 
 # rows from the bottom up: name, well net (none on the substrate), units
-# from the left; D:X is a dummy of X's unit on the row's rail
+# from the left; D:X is a dummy on the row's rail, one finger of X's width
+# for a transistor and a copy of X for a resistor
 set floor [list \
     dividers {} [concat D:R3 [alternate {R3 R4 R5 R6} {R8 R9 R10 R11}] D:R3] \
     cmfb     {} [concat M17 [centroid M13 M14 [units M13]] M21 M22 M10] \
@@ -98,6 +101,7 @@ set space(spine)   0.4
 set tapwidth       0.6
 set spinewidth     0.4
 set powerwidth     1.2
+set latchup        14.0
 array set width {
     sa   0.5    sb   0.5    mid  0.5
     vdd  0.6    vss  0.6    xa   0.5
@@ -131,13 +135,14 @@ proc via3 {x y} { square via3 $x $y 0.16; square metal3 $x $y 0.2; square metal4
 proc mcon {x y} { square mcon $x $y 0.085; square locali $x $y 0.145; square metal1 $x $y 0.145 }
 
 # ------------------------------------------------------------------ devices
-proc unit {name} {
+proc unit {name {dummy 0}} {
     lassign $::device($name) kind W L nf units
     switch $kind {
         nfet - pfet {
             set fingers [expr {$nf >= $units ? $nf / $units : 1}]
             if {$fingers * $units != max($nf, $units)} { error "$name: $nf fingers in $units units" }
             set w [expr {double($W) / ($fingers * $units)}]
+            if {$dummy} { set fingers 1 }
             return [list sky130_fd_pr__${kind}_01v8 w $w l $L nf $fingers guard 0 topc 1 botc 0]
         }
         res {
@@ -156,8 +161,8 @@ proc unit {name} {
 }
 
 # kit device with its lower-left corner at x y; returns its bounding box
-proc place {instance name x y} {
-    set params [lassign [unit $name] model]
+proc place {instance name x y {dummy 0}} {
+    set params [lassign [unit $name $dummy] model]
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::$model $instance {*}$params
     select cell $instance
@@ -271,7 +276,9 @@ proc halfwidth {net} {
 set top 0.0
 set previous none
 set right 0.0
+set index -3
 foreach {row well names} $floor {
+    incr index 3
     set rail [expr {$well eq "" ? "vss" : $well}]
     set members {}
     set count 0
@@ -333,15 +340,17 @@ foreach {row well names} $floor {
 
     set x 0.0
     set ceiling $y
+    set diffusion $y
     set last ""
     foreach member $members {
         lassign $member instance name kind nets
         if {$last ne ""} {
             set x [expr {$x + ($kind in {nfet pfet} && $last in {nfet pfet} ? $space(unit) : $space(res))}]
         }
-        lassign [place $instance $name $x $y] x1 y1 x2 y2
+        lassign [place $instance $name $x $y [string match DUMMY_* $instance]] x1 y1 x2 y2
         set x $x2
         set ceiling [expr {max($ceiling, $y2)}]
+        if {$kind in {nfet pfet}} { set diffusion [expr {max($diffusion, $y2)}] }
         set last $kind
     }
     set right [expr {max($right, $x)}]
@@ -352,8 +361,18 @@ foreach {row well names} $floor {
         dict set tracks up $net $y
         set y [expr {$y + [halfwidth $net] + $space(track)}]
     }
+
+    # A row whose diffusion reaches past the latch-up distance (LU.2, LU.3)
+    # from its tap gets a second tap above its gate tracks, unless the row
+    # above is in the same well and its tap covers the rest.
+    set taps [list $tap]
+    set shared [expr {$index + 3 < [llength $floor] && [lindex $floor $index+4] eq $well}]
+    if {$diffusion - $tap > $latchup && !$shared} {
+        lappend taps [expr {$y + 0.4}]
+        set y [expr {$y + 0.8}]
+    }
     set top [expr {$y + 0.3}]
-    lappend rows [list $row $well $rail $members $tracks $inside $bottom $tap $top $x]
+    lappend rows [list $row $well $rail $members $tracks $inside $bottom $taps $top $x]
     set previous $well
 }
 
@@ -362,7 +381,7 @@ writeall force
 # ------------------------------------------------------------------ row wiring
 
 foreach row $rows {
-    lassign $row name well rail members tracks inside bottom tap top xend
+    lassign $row name well rail members tracks inside bottom taps top xend
     set pins {}
     foreach member $members {
         lassign $member instance device_name kind nets
@@ -408,19 +427,22 @@ foreach row $rows {
         }
     }
 
-    # substrate or well tap along the bottom of the band
-    if {$well eq ""} {
-        rect psd -0.3 [expr {$tap - 0.4}] $xend [expr {$tap + 0.4}]
-        rect psc -0.1 [expr {$tap - 0.2}] [expr {$xend - 0.2}] [expr {$tap + 0.2}]
-    } else {
-        rect nwell -0.8 $bottom [expr {$xend + 0.5}] $top
-        rect nsd -0.3 [expr {$tap - 0.4}] $xend [expr {$tap + 0.4}]
-        rect nsc -0.1 [expr {$tap - 0.2}] [expr {$xend - 0.2}] [expr {$tap + 0.2}]
+    # substrate or well taps along the band
+    if {$well ne ""} { rect nwell -0.8 $bottom [expr {$xend + 0.5}] $top }
+    set i 0
+    foreach tap $taps {
+        if {$well eq ""} {
+            rect psd -0.3 [expr {$tap - 0.4}] $xend [expr {$tap + 0.4}]
+            rect psc -0.1 [expr {$tap - 0.2}] [expr {$xend - 0.2}] [expr {$tap + 0.2}]
+        } else {
+            rect nsd -0.3 [expr {$tap - 0.4}] $xend [expr {$tap + 0.4}]
+            rect nsc -0.1 [expr {$tap - 0.2}] [expr {$xend - 0.2}] [expr {$tap + 0.2}]
+        }
+        rect locali -0.2 [expr {$tap - 0.3}] [expr {$xend - 0.1}] [expr {$tap + 0.3}]
+        for {set x 0.1} {$x < $xend - 0.3} {set x [expr {$x + 0.5}]} { square mcon $x $tap 0.085 }
+        dict set wires $name,tap[incr i],$rail [list $rail $tapwidth -0.2 $tap $xend $tap metal1]
+        lappend rowsof($rail) $name,tap$i
     }
-    rect locali -0.2 [expr {$tap - 0.3}] [expr {$xend - 0.1}] [expr {$tap + 0.3}]
-    for {set x 0.1} {$x < $xend - 0.3} {set x [expr {$x + 0.5}]} { square mcon $x $tap 0.085 }
-    dict set wires $name,tap,$rail [list $rail $tapwidth -0.2 $tap $xend $tap metal1]
-    lappend rowsof($rail) $name,tap
 }
 
 # ------------------------------------------------------------------ channel

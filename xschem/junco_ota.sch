@@ -22,14 +22,15 @@ C {devices/ipin.sym} -300 330 0 0 {name=p11 lab=auxen}
 C {devices/iopin.sym} -300 360 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -300 390 0 0 {name=p13 lab=vss}
 T {Main pair and tail} 0 -90 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1.5 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1.5 W=180 nf=12 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l100 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l101 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l102 lab=sa}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l103 lab=vss}
 T {W/L = 120 puts gm/ID near 18, so VGS and the 2/(gm/ID)
-drop of each R half leave the tail 0.1 V at ff; 270 um2} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2 L=1.5 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+drop of each R half leave the tail 0.1 V at ff; 270 um2;
+ad to ps as drawn, 12 units of one finger} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2 L=1.5 W=180 nf=12 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l104 lab=outp}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l105 lab=inn}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l106 lab=sb}
@@ -109,14 +110,14 @@ C {devices/lab_pin.sym} 2620 750 0 0 {name=l144 lab=vss}
 C {devices/lab_pin.sym} 2620 720 0 0 {name=l145 lab=vss}
 T {auxen inverter, minimum size} 2560 770 0 0 0.2 0.2 {}
 T {Loads} 0 990 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=M11 L=1.5 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=M11 L=1.5 W=120 nf=12 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1110 0 0 {name=l146 lab=outp}
 C {devices/lab_pin.sym} -20 1080 0 1 {name=l147 lab=cmg}
 C {devices/lab_pin.sym} 20 1050 0 0 {name=l148 lab=vdd}
 C {devices/lab_pin.sym} 20 1080 0 0 {name=l149 lab=vdd}
 T {W/L = 80 for VSD,sat 0.17 V at ss and lower gm,
-L = 1.5 for r_out} -40 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1080 0 0 {name=M12 L=1.5 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+L = 1.5 for r_out; ad to ps as drawn, 12 units of one finger} -40 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1080 0 0 {name=M12 L=1.5 W=120 nf=12 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1110 0 0 {name=l150 lab=outn}
 C {devices/lab_pin.sym} 500 1080 0 1 {name=l151 lab=cmg}
 C {devices/lab_pin.sym} 540 1050 0 0 {name=l152 lab=vdd}
@@ -172,25 +173,27 @@ C {devices/lab_pin.sym} 5720 1410 0 0 {name=l186 lab=outn}
 C {devices/lab_pin.sym} 5720 1470 0 0 {name=l187 lab=sns}
 T {feed-forward over R4} 5680 1490 0 0 0.2 0.2 {}
 T {CMFB amplifier} 0 1710 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M13 L=1 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M13 L=1 W=24 nf=4 mult=1 ad="'2 * W/nf * 0.29'" pd="'4 * (W/nf + 0.29)'" as="'4 * W/nf * 0.29'" ps="'8 * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l188 lab=cmd}
 C {devices/lab_pin.sym} -20 1800 0 1 {name=l189 lab=sns}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l190 lab=cmt}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l191 lab=vss}
-T {W = 24 for a small VDS,sat, so cmo reaches 0.33 V at ss} -40 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=M14 L=1 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W = 24 for a small VDS,sat, so cmo reaches 0.33 V at ss;
+ad to ps as drawn, 2 units of 2 fingers} -40 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=M14 L=1 W=24 nf=4 mult=1 ad="'2 * W/nf * 0.29'" pd="'4 * (W/nf + 0.29)'" as="'4 * W/nf * 0.29'" ps="'8 * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1770 0 0 {name=l192 lab=cmo}
 C {devices/lab_pin.sym} 500 1800 0 1 {name=l193 lab=ref}
 C {devices/lab_pin.sym} 540 1830 0 0 {name=l194 lab=cmt}
 C {devices/lab_pin.sym} 540 1800 0 0 {name=l195 lab=vss}
 T {matched to M13} 480 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1800 0 0 {name=M15 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1800 0 0 {name=M15 L=1 W=16 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1830 0 0 {name=l196 lab=cmd}
 C {devices/lab_pin.sym} 1020 1800 0 1 {name=l197 lab=cmd}
 C {devices/lab_pin.sym} 1060 1770 0 0 {name=l198 lab=vdd}
 C {devices/lab_pin.sym} 1060 1800 0 0 {name=l199 lab=vdd}
-T {mirror, keeps cmd above cmt at ss} 1000 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1800 0 0 {name=M16 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror, keeps cmd above cmt at ss;
+ad to ps as drawn, 2 units of one finger} 1000 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1800 0 0 {name=M16 L=1 W=16 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1830 0 0 {name=l200 lab=cmo}
 C {devices/lab_pin.sym} 1540 1800 0 1 {name=l201 lab=cmd}
 C {devices/lab_pin.sym} 1580 1770 0 0 {name=l202 lab=vdd}
