@@ -524,3 +524,74 @@ below with the attempts made on it, in order. The figures are from
    its 1.5 pF, although the capm plate lies between the two metals. The
    Miller capacitors of the extracted cell are therefore about 4 % larger
    than drawn.
+
+7.6 Extracted cell too slow for the filter testbenches
+   Magic extracts every finger as a transistor of its own. With the main
+   pair in 12 units of three 5 um fingers, the loads in 12 units of two
+   5 um fingers and every dummy drawn as a whole unit, the cell extracted
+   to 216 devices, 195 of them transistors and 24 of them shorted dummies,
+   against 38 devices in the schematic. A whole-filter transient on five
+   extracted cells then took 3.3 to 5.9 minutes (function testbench at tt),
+   and a sign-off run holds many such runs within its 30-minute CI aim.
+   The main pair is now drawn as
+   12 units of one 15 um finger (nf = 12) and the loads as 12 units of one
+   10 um finger (nf = 12). M13 and M14 have two units of two 6 um fingers
+   (nf = 4), M15 and M16 two units of one 8 um finger (nf = 2), and every
+   transistor dummy is a single finger of its row's width. One finger a
+   unit for M13 and M14 would save four more transistors for 6 um of row
+   height, and was not taken. The common-centroid order of the units is
+   unchanged. The schematic carries the same nf, and its ad, as, pd and ps
+   count the diffusions of the separate units. The cell now extracts to
+   124 devices, 103 of them transistors and 12 of them shorted dummies, and
+   measures 108.7 x 181.7 um (19750 um2) against 139.1 x 144.9 um
+   (20160 um2). The filter's matrix shrinks from 5691 to 3391 equations.
+
+   The table below compares the extracted cell before and after the change
+   at tt. The machine was shared with other jobs, so each wall time is
+   given for a pair of runs started together, with the range over all runs
+   in parentheses.
+
+   ======================================  ===================  ===================
+   Figure                                  Before               After
+   ======================================  ===================  ===================
+   cell_im3 im3_on_dbc                     -65.10               -65.12
+   cell_im3 im3_off_dbc                    -47.79               -47.75
+   cell_im3 gain_db                        17.30                17.37
+   cell_im3 wall time (s)                  213 (185 to 333)     125 (120 to 153)
+   function alias_rejection_db             30.24                30.24
+   function gain_1mhz_db                   -5.92                -5.87
+   function code                           6                    6
+   function wall time (s)                  243 (199 to 352)     145 (145 to 215)
+   replica_loop n_main                     1.963                1.979
+   ======================================  ===================  ===================
+
+   The figures come from ``signoff sim signoff/junco.toml cell_im3 --corner
+   tt --samples 0 -j 2``, ``signoff sim signoff/junco.toml function
+   --corner tt --samples 0 -j 1`` and ``signoff sim signoff/junco.toml
+   replica_loop --corner tt --samples 0 -j 2``. The fixed-seed decks give
+   the same figures on every run, so each change is one of the layout. The
+   wider main-pair fingers raise gm of a main device from 1.969 to
+   1.985 mS, which moves N and the filter gain by under 1 %.
+
+7.7 Wider tail fingers moved N
+   M3 was first drawn as two units of three 6 um fingers (nf = 6). The
+   replica's tail copy MTAIL has 2.25 um fingers, and at L = 0.5 um a
+   wider finger carries more current at the same gate voltage (3.2 % more
+   at VGS = 0.8 V and VDS = 0.3 V at tt, in a plain ngspice operating
+   point of single devices). The main cells then read N = 2.213 against
+   1.963 and missed the replica_n row (1.92 to 2.08). The auxiliary gain of
+   cell_im3 fell from 17.3 to 10.4 dB (-60.8 dBc with the auxiliary pair,
+   -50.4 dBc without), and the filter's gain at 1 MHz rose from -5.92 to
+   -5.60 dB, which moved its code from 6 to 7. M3 keeps its 16 fingers of
+   2.25 um, and with them the figures are those of 7.6. The commands are
+   those of 7.6.
+
+7.8 Main-pair row beyond the latch-up distance
+   With 15 um fingers the diffusion at the top of the upper main-pair row
+   lay about 16 um above its substrate tap, and Magic's rules reported 28
+   LU.2 errors (N-diffusion more than 15 um from a P-tap) in ``signoff run
+   signoff/junco_ota.toml --only drc,lvs,pex``. A row whose devices reach
+   more than 14 um above its tap now gets a second tap above its gate
+   tracks, unless the row above is in the same well and its own tap covers
+   the rest. The lower pair row is covered by the tap of the upper one, so
+   only the upper pair row has two taps.
