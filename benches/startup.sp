@@ -14,7 +14,7 @@ xf      vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd 0
 +       cmo1 cmo1 cmo2 cmo2 cmo3 cmo3 rcmo rcmo tail tail emirror emirror auxd auxd vaux vbn vbp junco_core
 vdd     vdd    0   dc 0 pwl(0 0 {rampend} {vdd})
 
-* tail current probe: one main tail finger on the tail line
+* tail current probe: a 5 um slice of the main tail on the tail line
 xprobe  probed tail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 vprobe  probed 0   0.3
