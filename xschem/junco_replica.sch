@@ -94,13 +94,13 @@ T {one MAUXD finger, a quarter of the tail} 640 -305 0 0 0.2 0.2 {}
 T {MFFP and MFFN copy the replica tail current from vaux, so a tail change
 does not move the output common mode. Without them the CM error reached tailo
 through the error OTA and the pair, and that loop outweighed the CMFB at DC at ss.} 300 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MR1 W=45 L=1.5 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MR1 W=45 L=1.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l43 lab=outn}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l44 lab=refp}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l45 lab=source}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l46 lab=vss}
 T {1/4 of a main device, same L} 340 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MR2 W=45 L=1.5 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MR2 W=45 L=1.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l47 lab=outp}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l48 lab=refn}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l49 lab=source}
@@ -356,7 +356,7 @@ C {devices/capa.sym} 4600 -300 0 0 {name=C_wire_auxd value=5f m=1 device="wire l
 C {devices/lab_pin.sym} 4600 -330 0 1 {name=l179 lab=auxd}
 C {devices/lab_pin.sym} 4600 -270 0 1 {name=l180 lab=vss}
 T {50 um at 0.1 fF/um} 4540 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -250 0 0 {name=MAUXC W=90 L=1.5 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -250 0 0 {name=MAUXC W=90 L=1.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -280 0 1 {name=l181 lab=auxd}
 C {devices/lab_pin.sym} 3980 -250 0 0 {name=l182 lab=vcm}
 C {devices/lab_pin.sym} 4020 -220 0 1 {name=l183 lab=auxcs}
