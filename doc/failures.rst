@@ -306,6 +306,206 @@ the README gives the present figures with their run.
    of gate against the 100 um2 of the offset budget. Command: ``signoff sim
    signoff/junco.toml cell_im3 --corner tt -j 2``.
 
+3.12 Spread of N under mismatch
+   The quarter-scale replica held N at 1.954 at tt, but over the 20 fixed
+   seeds N ran from 1.829 to 2.068 with sigma 0.070 (3.6 %), so mean
+   +/- 3 sigma missed the 1.92 to 2.08 band (``signoff sim
+   signoff/junco.toml replica_loop --corner tt --schematic --samples 20
+   -j 2``). The spread was broken down by operating points of a copy of
+   that testbench's N circuit (one main cell on its own replica and bias),
+   in which each transistor's threshold and each resistor's body and head
+   were moved by one sigma of the PDK's mismatch model in turn. The sum of
+   squares reads 3.42 % against 3.6 % from the samples. The table below
+   lists the largest terms (1 sigma of N).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 45
+
+      * - Devices
+        - Share (%)
+        - Mechanism
+      * - MTAIL
+        - 1.40
+        - current ratio of the replica tail to the main tail M3
+      * - META, METB
+        - 1.39
+        - gain ratio of the error amplifier's two pairs times V_R
+      * - MLOADP/N, MFFP/N
+        - 1.78
+        - load current difference over (I1 - I2)
+      * - MEA, MEB
+        - 1.35
+        - input offset over V_R (47 mV)
+      * - MR1, MR2
+        - 0.94
+        - replica pair offset over V_ref
+      * - MEMD, MEMO
+        - 0.96
+        - mirror offset over V_R
+      * - M3 of the main cell
+        - 0.68
+        - the main tail's own threshold
+      * - testbench copy of R
+        - 0.51
+        - the four segments that stand for the cell's resistor
+      * - R1, R2 of the main cell
+        - 0.31
+        - the cell's own halves
+
+   The last three terms do not depend on the replica and add to 0.92 %.
+   Mean +/- 3 sigma stays within 4 % only if sigma is below 1.33 % with N
+   centred, so the replica's own share must stay near 0.8 %. The tail and
+   pair terms fall as 1/sqrt(s), which asks for s = 2 (MTAIL 0.46 %, pair
+   0.39 %); the others need a different load and error amplifier (3.13 and
+   3.14).
+
+3.13 Lock equation at s = 2
+   The replica pair is two main devices per side on two main tails, and
+   RSRC (four main halves in parallel, R/8) gives MTAIL the main tail's
+   VDS. With V_R = (I1 - I2) R_half and the loop holding V_R = V_tap,
+   c s gm V_ref R_half = V_tap, where c = gm_eff/gm is the pair's
+   compression under V_ref. With G_M1 = gm/2 this gives
+   N = G_M1 R = (V_tap/V_ref) R / (2 c s R_half). R_half = R/4 puts V_R at
+   87 mV, twice the quarter-scale design's, which halves every offset
+   referred to it, and N = (V_tap/V_ref)/c. c is 0.93 at V_ref = 46 mV,
+   so V_tap/V_ref = 1.86: the error amplifier's taps now sit outside
+   V_ref on the same 10 uA ladder (RXP/RXN). A V_ref of 56 mV lowered sigma
+   only from 1.24 to 1.22 % and widened N over the corners from 2.7 to
+   3.9 % through the compression, so V_ref stays at 46 mV.
+
+3.14 Load mismatch and the single feed
+   Both load devices now feed one node, from which R_half runs to outp and
+   to outn, so a mismatch of the load devices is common mode. The common-
+   mode current crosses R_half instead, and on the outn side it is 1.76
+   times (I1 - I2), so each half is 32 main halves (8 branches of 4 in
+   series): the halves give 0.23 % against 1.78 % for the loads before.
+   RSP and RSN (47 k) sense the output common mode for the CMFB.
+
+3.15 Gain ratio of the error amplifier's pairs
+   One pair compares outp with outn and the other cmpp with cmpn, so a
+   tail current ratio of 1 % moves N by about 0.85 %. Regrouping the
+   pairs (outp with cmpp, outn with cmpn on one tail each) removed that
+   term entirely, but such a stage has no differential drive once the
+   output common mode leaves the taps' common mode, and the operating point
+   then found latched states with vtail at 1.3 V at tt. The pairs
+   keep their grouping, and each tail is two W = 48, L = 16 devices in
+   series at 10 uA (0.16 %). The inputs are W = 100, L = 8 (0.27 %) and the
+   mirror W = 48, L = 8 with 10 kohm of source degeneration (0.40 %). A
+   mirror of W = 64, L = 16 read 0.35 %, but its 17 pF of gate put the
+   mirror loop at -18 deg (``signoff sim signoff/junco.toml replica_loop
+   --corner tt,ss,ff --schematic --samples 0 -j 2``).
+
+3.16 Error amplifier output range at ff with vcm at 1.26 V
+   tailo sits at vtail (0.79 V) while the inputs sit at vcm + 45 mV, so
+   the cascode and the input pair share about 0.16 V at ff with vcm at
+   1.26 V, against 0.22 V of VDS,sat. N read 2.099 there against 2.013 at
+   tt. Cascodes of W = 40 (VDS,sat 0.07 V) and ecasc 40 mV lower bring it
+   to 2.047 (``signoff sim signoff/junco.toml replica_loop --corner
+   tt,ff --schematic --samples 0 -j 2`` and operating points of the copy
+   in 3.12). A level shift by a resistor between the amplifier and tailo
+   needs its current from the amplifier's output (10 uA over gm of 121 uS,
+   83 mV of offset), and a folded stage doubles the mirror-type offset, so
+   neither was taken.
+
+3.17 Replica common mode collapsed at high vtail
+   With the feed-forward share on its own tail copy behind a bounding
+   resistor, the loads could not follow the replica above vtail = 0.9 V at
+   ss: the output common mode fell to 0.43 V and the operating point
+   latched with vtail at 1.15 to 1.33 V (a DC sweep of vtail with the loop
+   open). The feed-forward share now comes from vaux as before, about
+   half of the pair current (MFF), and the same sweep holds the output
+   common mode between 1.09 and 1.26 V for vtail from 0.7 to 1.8 V at tt,
+   ss and ff.
+   The replica CMFB then crossed at 9.5 MHz with 26 deg, because its load
+   is 26 times MCMD. Its capacitors are now 2 x 20 pF on the feed node and
+   MCM1/MCM2 are W = 8: 62.1 to 84.5 deg at 2.4 to 3.7 MHz (``signoff
+   sim signoff/junco.toml cmfb_loop --corner tt,ss,ff --schematic
+   --samples 0 -j 2``).
+
+3.18 Mirror path above the loop's crossover
+   The G_M1*R loop crosses at 1.3 to 2.4 MHz, but the mirror half of the
+   error amplifier's signal came back in phase near 11 MHz at ff and lifted
+   |T| to +0.5 dB at -360 deg, which reads -215 deg of margin. Doubling the
+   mirror follower's bias (MEMS four units, MEMF W = 40) moves that path
+   up: the loop reads 67.0, 66.7 and 77.8 deg at tt, ss and ff with at
+   least 17.4 dB of gain margin, and the mirror loop 58.2 deg or more (``signoff sim
+   signoff/junco.toml replica_loop --corner tt,ss,ff --schematic --samples
+   0 -j 2``).
+
+3.19 Error amplifier collapsed after enable
+   At enable tailo starts at 0 V, below the input pair's sources, so the
+   pair's common source follows it down, and at ss the 13.6 uA tails also
+   left the degenerated mirror without headroom: the replica stayed off
+   after a disable and re-enable at ss (startup bench, -99.9 % from the
+   long run). The tails are back at 10 uA, the replica outputs rest at vcm
+   in power-down (MPUP, MPUN), MSINK holds the feed node while the tail is
+   off, and MKICK lifts tailo while the output common mode sits more than
+   a threshold above it (its leakage in operation is 15 nA at ff with vcm
+   at 1.26 V). Start-up reads 1.49, 1.80 and 1.37 us and wake 1.55, 1.75
+   and 1.52 us at tt, ss and ff, against 0.55 to 0.98 us and 0.60 to
+   0.67 us for the quarter-scale replica: the bias chain takes 0.6 us at
+   ss and the larger mirror gate 0.4 us more (``signoff sim
+   signoff/junco.toml startup wake --corner tt,ss,ff --schematic
+   --samples 0 -j 2``).
+
+3.20 Attempts on the N spread
+   Three full runs of the rows were made on the schematic, each after one
+   design step. The table below gives their figures; the extracted
+   figures of the last one are in the attempts table of section 6.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 12 48 40
+
+      * - Attempt
+        - Design
+        - Figures (schematic)
+      * - 1
+        - s = 2, single feed, mirror W = 48 with degeneration, stacked
+          tails
+        - G_M1*R loop -214.6 deg at ff (3.18); the 20-sample run not made
+      * - 2
+        - mirror follower doubled, stronger start-up path, taps lowered
+          by 0.38 %
+        - loops 58.0 deg or more; N 1.977 to 2.036 over tt, ss, ff, sf,
+          fs and both vcm limits; 20 samples: mean 1.981, sigma 0.0232,
+          band 1.911 to 2.050 (missed by 0.009)
+      * - 3
+        - taps raised by 0.45 %
+        - N 1.985 to 2.044; 20 samples: mean 1.989, sigma 0.0233, band
+          1.9195 to 2.0591 (missed by 0.0005)
+
+   The rows come from ``signoff sim signoff/junco.toml replica_loop
+   cmfb_loop startup headroom wake cell_im3 cutoff power --corner tt,ss,ff
+   --schematic --samples 0 -j 2`` and ``signoff sim signoff/junco.toml
+   replica_loop --corner tt --schematic --samples 20 -j 2``, sf and fs from
+   the same bench with a configuration that adds those corners. The mean
+   of the 20 samples sits 0.45 % below the nominal N in both runs. The
+   design ends at attempt 3. On the extracted cell attempt 3 reads mean
+   +/- 3 sigma 1.934 to 2.072 over the 20 samples (mean 2.003, sigma
+   0.023), which meets the band, and N 2.009, 1.979 and 2.040 at tt, ss
+   and ff, 2.026 and 2.087 at ff with vcm at 1.14 and 1.26 V (``signoff sim
+   signoff/junco.toml replica_loop --corner tt --samples 20 -j 2`` and the
+   same with ``--corner tt,ss,ff --samples 0``).
+
+3.21 N of the extracted cell at the corners
+   On the extracted cell N moves by +0.5, -2.2 and +2.1 % at tt, ss and ff
+   against the schematic, and reads 2.097 at sf and 1.926 at fs (2.120 at
+   sf with vcm at 1.26 V) against 2.000 to 2.030 on the schematic. The
+   extraction writes every finger of M1, M2 and M3 as a device of its own,
+   and the PDK scales its corner shift of the threshold with the width of
+   the instance, by 0.035 * 7/w + 0.965: 1.074 for a 2.25 um finger of M3
+   against 0.968 for MTAIL (W = 72 um in 32 fingers). The main tail
+   therefore moves further than its replica at every corner but tt. The
+   quarter-scale replica had the same difference (MTAIL W = 9 um in 4
+   fingers). A copy of the replica netlist with MTAIL, MR1 and MR2 written
+   as single-finger devices reads 2.037, 2.007 and 2.048 at sf, fs and ff
+   with vcm at 1.26 V on the extracted cell. The replica was not changed
+   after the three attempts of 3.20, so N at ff with vcm at 1.26 V and at
+   sf stays outside 4 % on the extracted cell (``signoff sim`` of the
+   replica_loop bench with a configuration that adds sf and fs).
+
 4. Wake-up
 ==========
 
@@ -451,7 +651,7 @@ below with the attempts made on it, in order. The figures are from
      - 4.9 dB at ff
      - 1: auxiliary pair resized with the merged tail and a settled
        window, 20.4, 23.1 and 11.3 dB at tt, ss and ff (met).
-   * - N within 4 % (plan budget, no row)
+   * - replica_n, replica_n_vcm, replica_n_mismatch (N within 4 %)
      - 1.88, 1.91 and 1.81 at tt, ss and ff
      - 1: resistor R under the replica tail and a new trim, N at 2.00 but
        start-up at ff 3.98 us, not taken. 2: merged tail W = 80 um with its
@@ -460,7 +660,11 @@ below with the attempts made on it, in order. The figures are from
        W/L = 120, replica tails at the main tail's VDS through copies of the
        resistor halves, taps at 0.923, N = 1.997 to 2.042 over tt, ss, ff
        and vcm 1.14 to 1.26 V (met at the corners; the 3-sigma mismatch
-       band is not met, see 1.11).
+       band is not met, see 1.11). 4 to 6: replica at twice the main cell
+       with a single-feed load, a larger error amplifier and taps outside
+       V_ref (3.12 to 3.20); on the extracted cell mean +/- 3 sigma 1.934 to
+       2.072 at tt (met) and N 1.979 to 2.040 at tt, ss and ff (met), but
+       2.087 at ff with vcm at 1.26 V and 2.097 at sf (missed, 3.21).
    * - cutoff_error
      - 9.5 % at ss after the transconductor changed
      - 1: terminations and bank units rescaled to the new Gm, 3.3 % at
