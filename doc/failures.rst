@@ -367,8 +367,8 @@ the README gives the present figures with their run.
    c s gm V_ref R_half = V_tap, where c = gm_eff/gm is the pair's
    compression under V_ref. With G_M1 = gm/2 this gives
    N = G_M1 R = (V_tap/V_ref) R / (2 c s R_half). R_half = R/4 puts V_R at
-   87 mV, twice the quarter-scale design's, which halves every offset
-   referred to it, and N = (V_tap/V_ref)/c. c is 0.93 at V_ref = 46 mV,
+   87 mV against 48 mV in the quarter-scale design, which nearly halves
+   every offset referred to it, and N = (V_tap/V_ref)/c. c is 0.93 at V_ref = 46 mV,
    so V_tap/V_ref = 1.86: the error amplifier's taps now sit outside
    V_ref on the same 10 uA ladder (RXP/RXN). A V_ref of 56 mV lowered sigma
    only from 1.24 to 1.22 % and widened N over the corners from 2.7 to
@@ -412,7 +412,7 @@ the README gives the present figures with their run.
    With the feed-forward share on its own tail copy behind a bounding
    resistor, the loads could not follow the replica above vtail = 0.9 V at
    ss: the output common mode fell to 0.43 V and the operating point
-   latched with vtail at 1.15 to 1.33 V (a DC sweep of vtail with the loop
+   latched with vtail at 1.15 to 1.50 V (a DC sweep of vtail with the loop
    open). The feed-forward share now comes from vaux as before, about
    half of the pair current (MFF), and the same sweep holds the output
    common mode between 1.09 and 1.26 V for vtail from 0.7 to 1.8 V at tt,
@@ -429,9 +429,9 @@ the README gives the present figures with their run.
    |T| to +0.5 dB at -360 deg, which reads -215 deg of margin. Doubling the
    mirror follower's bias (MEMS four units, MEMF W = 40) moves that path
    up: the loop reads 67.0, 66.7 and 77.8 deg at tt, ss and ff with at
-   least 17.4 dB of gain margin, and the mirror loop 58.2 deg or more (``signoff sim
-   signoff/junco.toml replica_loop --corner tt,ss,ff --schematic --samples
-   0 -j 2``).
+   least 17.4 dB of gain margin, and the mirror loop 58.2 deg or more
+   (``signoff sim signoff/junco.toml replica_loop --corner tt,ss,ff
+   --schematic --samples 0 -j 2``).
 
 3.19 Error amplifier collapsed after enable
    At enable tailo starts at 0 V, below the input pair's sources, so the
@@ -451,8 +451,8 @@ the README gives the present figures with their run.
 
 3.20 Attempts on the N spread
    Three full runs of the rows were made on the schematic, each after one
-   design step. The table below gives their figures; the extracted
-   figures of the last one are in the attempts table of section 6.
+   design step. The table below gives their figures, and the extracted
+   figures of attempt 3 follow it.
 
    .. list-table::
       :header-rows: 1
@@ -464,7 +464,8 @@ the README gives the present figures with their run.
       * - 1
         - s = 2, single feed, mirror W = 48 with degeneration, stacked
           tails
-        - G_M1*R loop -214.6 deg at ff (3.18); the 20-sample run not made
+        - N 1.984 to 2.039 over tt, ss, ff and both vcm limits; G_M1*R
+          loop -214.6 deg at ff (3.18); the 20-sample run not made
       * - 2
         - mirror follower doubled, stronger start-up path, taps lowered
           by 0.38 %
