@@ -178,3 +178,148 @@ review of their own yet.
    * - Bank holds diode-connected instead of gate at vdd
      - The gate-at-vdd hold loaded the off plates with 5 uS and made the
        steps non-binary.
+
+4. Review of the first cut
+==========================
+
+The first cut was reviewed against its netlists and waveforms. Each finding
+below has its failing case and the run that now covers it. Unless a figure
+names another run, it comes from ``signoff run signoff/junco.toml`` on a
+clone of commit ed64cdd, with junco_ota extracted, and every bench marked CI
+is part of each sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, and result
+   * - F1
+     - With enable low the IP drew 23.9 uA from vcm (12.6 uA enabled),
+       because the CMFB dividers of every cell ran from vcm or the held
+       outputs to vss, and the power-down figure counted vdd and ibias only.
+     - high
+     - The sense and reference dividers of each cell are opened at their
+       bottom by nfet switches on en. The power-down figure sums vdd, ibias
+       and vcm and prints each part.
+     - powerdown (CI, ff): 0.318 uA in all, of which 0.003 uA from vcm.
+       power (CI, tt) prints the vcm load enabled, 12.6 uA. A 4 uA leak
+       planted across the supply reads 4.318 uA (``signoff sim
+       signoff/junco.toml powerdown --corner ff --at plant=4u``, as in
+       make records, same commit).
+   * - F2
+     - Two of 100 samples at tt gave less than 6 dB of auxiliary gain, and
+       the locked 20 samples held at 6.14 dB by the order of the seeds.
+     - high
+     - Auxiliary pair at W = 40 um, L = 0.15 um in four units, main pair at
+       W/L = 120, and a replica at twice the main cell that holds N within
+       1.1 % (1 sigma) under mismatch (failure log 3.12 to 3.20).
+     - aux_im3_gain_mismatch (CI, 20 samples, extracted): lowest 11.3 dB at
+       tt; 11.8 dB on the schematic (``signoff sim signoff/junco.toml
+       cell_im3 --corner tt --samples 20 --schematic``, same commit).
+       aux_im3_gain (CI, extracted): 14.9, 11.2 and 17.6 dB at tt, ss and
+       ff. make mismatch (schematic, 100 samples, replica of commit
+       0d90238): lowest 11.46 and 11.95 dB, median 16.20 and 16.03 dB at tt
+       and ff.
+   * - F3
+     - The merged tail was in triode at ff and N read 1.81 (1.72 with vcm
+       at 1.14 V), where cell_im3 fell to 9.7 dB.
+     - high
+     - Main pair at W/L = 120 for a lower VGS, tail W = 36 um, L = 0.5 um,
+       replica tails at the main tail's VDS. A bench prints the smallest
+       VDS - VDSAT of every tail, and N is a row at every corner and at ff
+       with vcm at 1.14 and 1.26 V.
+     - tail_headroom (CI): 0.109 V or more (ff). replica_n (CI): 1.972,
+       2.001 and 2.032 at ss, tt and ff. replica_n_vcm at ff reads 2.017
+       with vcm at 1.14 V and 2.081 with vcm at 1.26 V against 2.08; it is
+       on the pending list after three attempts (failure log 3.20, 3.21).
+   * - F4
+     - The phase margin read 180 deg minus the wrapped phase, so a loop
+       crossing unity at -225 deg read 45 deg.
+     - medium
+     - Phase unwrapped from 1 Hz, margin from its magnitude at unity, gain
+       margin at every odd multiple of 180 deg and the count of
+       encirclements. C3 and C4 moved to cmg. A closed-loop common-mode
+       step bench with rows of the project's own.
+     - tests/measure.test (CI) fails the -225 deg case. cmfb_phase_margin
+       (CI) 58.5 deg or more. cm_step_overshoot (CI, codes 0 and 15)
+       12.6 % or less and cm_step_settling 313 ns or less.
+   * - F5
+     - The follower loop of the auxiliary mirror on vaux had no bench and
+       rang at 85 MHz with a damping near 0.27.
+     - medium
+     - The loop is brought out as auxd and auxf, compensated with a series
+       RC of 1 pF and measured in place.
+     - follower_loop_margin (CI, at least 45 deg): 59.4 deg or more (ss).
+   * - F6
+     - Start-up settled each segment to its own last sample, so a bias
+       latched at a wrong level read fast.
+     - medium
+     - Each segment's final level is compared with a 20 us run from the
+       enabled operating point and with the other segment, within 1 %.
+     - tests/measure.test (CI) fails a flat wrong level. bias_startup (CI)
+       1.41 to 1.82 us, met, but the twice-scale replica took it from
+       under 0.9 us.
+   * - F7
+     - The cutoff at ss and 85 C read -9.4 % at code 0.
+     - medium
+     - Out of reach with a 4-bit bank whose steps stay under 4 %: the
+       spread between the crossings needs a span of 1.56 with both ends at
+       the limit (failure log 2.4, three attempts).
+     - crossing_cutoff_ss_hot and crossing_cutoff_ff_cold (CI, out of
+       reach, pending, three attempt records): 6.76 % below (code 0) and
+       7.34 % above (code 15) 10 MHz.
+   * - F8
+     - The replica pair had 12.5 um2 of gate per device against the
+       100 um2 of the offset budget.
+     - low
+     - The replica pair is two main devices per side (540 um2 each).
+     - replica_n_mismatch (CI, 20 samples, 3 sigma): 1.937 to 2.068.
+
+5. Corner crossings
+===================
+
+make crossings runs each block's shortest bench on the extracted cell at
+ss and 85 C, ff at -20 C and 1.62 V, ff at 85 C and 1.62 V, ss transistors
+with low resistors and capacitors, ff transistors with high resistors and
+capacitors, and cell_im3 at sf and fs. The table below gives the worst
+figure of each row from that run on a clone of commit ed64cdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Row
+     - Limit
+     - Worst figure
+   * - crossing_cutoff_error
+     - at most 5 %
+     - 7.34 % (ff, -20 C, 1.62 V, code 15) and 6.76 % (ss, 85 C, code 0),
+       out of reach (rows crossing_cutoff_ff_cold and
+       crossing_cutoff_ss_hot); 4.51 % (ss transistors, low R and C) and
+       4.05 % (ff transistors, high R and C), pending for their margin
+   * - crossing_tuning_step
+     - at most 4 %
+     - 3.56 % (ff transistors, high R and C)
+   * - crossing_aux_im3_gain
+     - at least 6 dB
+     - 8.25 dB (ff, 85 C, 1.62 V); 16.1 and 17.7 dB at sf and fs
+   * - crossing_replica_phase_margin
+     - at least 45 deg
+     - 62.5 deg (ss transistors, low R and C)
+   * - crossing_cmfb_phase_margin
+     - at least 45 deg
+     - 58.7 deg (ss transistors, low R and C)
+   * - crossing_bias_startup
+     - at most 2 us
+     - 1.70 us (ss, 85 C)
+   * - crossing_replica_n
+     - 1.92 to 2.08
+     - 2.128 (ff transistors, high R and C) and 1.917 (ss transistors,
+       low R and C), pending
+   * - crossing_tail_headroom
+     - at least 0.05 V
+     - 0.104 V (replica tail, ff, 85 C, 1.62 V)

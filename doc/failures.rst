@@ -185,6 +185,27 @@ the README gives the present figures with their run.
    code 15). The largest step reads 3.45, 3.48 and 3.35 % at tt, ss and ff
    (``signoff sim signoff/junco.toml cutoff --corner tt,ss,ff -j 3``).
 
+2.4 Cutoff spread at the temperature crossings
+   The cutoff bench chooses the code at each corner, so a crossing is a
+   wider process and temperature spread for the bank to cover. On the
+   extracted cell code 0 reads 9.29 MHz at ss and 85 C and 15.97 MHz at
+   ff, -20 C and 1.62 V, a ratio of 1.72. The replica holds G_M1*R, so Gm
+   follows 1/R, and res_high_po rises by about 3.3 % from -20 C to 85 C
+   (7.1), which with the MIM's own spread makes the slow corner slowest hot
+   and the fast corner fastest cold. Both crossings within 5 % need a bank
+   span of 1.72 x 0.95/1.05 = 1.56 with both ends exactly at the limit. A
+   4-bit binary bank spans 1 + 15 u/C0, where u/C0 is set by the first
+   step, so the span is 1.56 only with the first step at about 3.75 % and
+   no margin at either end. The widened bank of attempt 3 in section 6
+   reached -5.3 % and +3.9 % with the step at ss at 4.02 %. Both
+   crossings stay as rows of the project's own in signoff/junco.toml,
+   marked out of reach with their attempts, at -7.1 % and +6.7 %
+   (``signoff sim signoff/junco.toml cutoff --corner ss --at temp=85``
+   and ``--corner ff --at temp=-20 --at vdd=1.62``). The bank is 4-bit by
+   the specification, so only a smaller spread would close the gap, for
+   example a Gm reference whose temperature coefficient cancels the
+   resistor's.
+
 3. Bias and replica
 ===================
 
@@ -438,7 +459,7 @@ the README gives the present figures with their run.
 3.18 Mirror path above the loop's crossover
    The G_M1*R loop crosses at 1.3 to 2.4 MHz, but the mirror half of the
    error amplifier's signal came back in phase near 11 MHz at ff and lifted
-   |T| to +0.5 dB at -360 deg, which reads -215 deg of margin. Doubling the
+   the loop gain to +0.5 dB at -360 deg, which reads -215 deg of margin. Doubling the
    mirror follower's bias (MEMS four units, MEMF W = 40) moves that path
    up: the loop reads 67.0, 66.7 and 77.8 deg at tt, ss and ff with at
    least 17.4 dB of gain margin, and the mirror loop 58.2 deg or more
@@ -628,27 +649,6 @@ the README gives the present figures with their run.
    second-order loop is its step overshoot. The kicks read 0.5 to 15.0 % at
    tt (``signoff sim signoff/junco.toml cm_step --corner tt -j 2``).
 
-2.4 Cutoff spread at the temperature crossings
-   The cutoff bench chooses the code at each corner, so a crossing is a
-   wider process and temperature spread for the bank to cover. On the
-   extracted cell code 0 reads 9.29 MHz at ss and 85 C and 15.97 MHz at
-   ff, -20 C and 1.62 V, a ratio of 1.72. The replica holds G_M1*R, so Gm
-   follows 1/R, and res_high_po rises by about 3.3 % from -20 C to 85 C
-   (7.1), which with the MIM's own spread makes the slow corner slowest hot
-   and the fast corner fastest cold. Both crossings within 5 % need a bank
-   span of 1.72 x 0.95/1.05 = 1.56 with both ends exactly at the limit. A
-   4-bit binary bank spans 1 + 15 u/C0, where u/C0 is set by the first
-   step, so the span is 1.56 only with the first step at about 3.75 % and
-   no margin at either end. The widened bank of attempt 3 in section 6
-   reached -5.3 % and +3.9 % with the step at ss at 4.02 %. Both
-   crossings stay as rows of the project's own in signoff/junco.toml,
-   marked out of reach with their attempts, at -7.1 % and +6.7 %
-   (``signoff sim signoff/junco.toml cutoff --corner ss --at temp=85``
-   and ``--corner ff --at temp=-20 --at vdd=1.62``). The bank is 4-bit by
-   the specification, so only a smaller spread would close the gap, for
-   example a Gm reference whose temperature coefficient cancels the
-   resistor's.
-
 5.12 Device probes missing in the extracted cell
    The first sign-off run with the extracted junco_ota voided replica_n
    and tail_headroom at every corner, because the extraction numbers each
@@ -667,6 +667,13 @@ the README gives the present figures with their run.
    (0.19847 and 0.14258 V for the main tails at tt and ff), and on the
    extraction 0.19755 and 0.13779 V. The replica and the bias stay
    schematic, so their devices are still read by name.
+
+5.13 Out-of-reach rows with text in place of records
+   The two crossing rows first named their three attempts as text in
+   out_of_reach, and the sign-off run stopped with a configuration error
+   there, because the key lists the files that record each attempt. Each
+   attempt now has its own record in doc/attempts, with the state, the
+   change, the runs and the figures.
 
 6. Attempts at missed rows
 ==========================
@@ -733,7 +740,9 @@ below with the attempts made on it, in order. The figures are from
        2: banks re-centred on the extracted cell (2.3), -7.1 % and +6.7 %.
        3: banks widened to nfix 6, 7 and 4 with 5.6 % larger units,
        -5.3 % and +3.9 %, but the largest step at ss reads 4.02 %, so it
-       was not taken. Out of reach (2.4).
+       was not taken. Out of reach (2.4); with the twice-scale replica
+       the sign-off run of commit ed64cdd reads 6.76 % low and 7.34 %
+       high. Records in doc/attempts.
 
 7. Layout
 =========
@@ -878,3 +887,15 @@ below with the attempts made on it, in order. The figures are from
    port list, and the largest step reads 27.3 % at tt against 4 %
    (``signoff sim signoff/junco.toml cutoff --corner tt`` on the patched
    copy).
+
+7.10 Drawn-cell configuration with undrawn neighbours
+   The first sign-off run of signoff/junco_ota.toml passed DRC, LVS and
+   extraction but failed both auxiliary-gain rows: its cell_im3 bench
+   biases the cell from junco_replica and junco_bias and loads it with
+   junco_capbank, and in a configuration of kind analog a row whose bench
+   holds cells with no layout is judged on the schematic. The figures
+   were those of the extracted junco_ota, the same as in
+   signoff/junco.toml (11.2 dB at ss, 11.3 dB lowest of the 20 samples).
+   No ideal source may stand between the IP's blocks, so the bench keeps
+   its real neighbours, and both rows stay on the pending list until
+   those three cells are drawn.

@@ -2,7 +2,8 @@ Cutoff at the temperature crossings: attempt 3
 ==============================================
 
 Rows: crossing_cutoff_ss_hot and crossing_cutoff_ff_cold of signoff/junco.toml
-(limit: |f-3dB - 10 MHz| / 10 MHz at most 5 % after the code is chosen).
+(limit: the cutoff error, the magnitude of f-3dB - 10 MHz over 10 MHz,
+at most 5 % after the code is chosen).
 
 State: commit 4727f82 with the banks widened, junco_ota extracted; not
 committed.

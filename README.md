@@ -27,35 +27,72 @@ enable-gated bias mirror runs from a 10 uA reference current.
 
 ## 2. Results
 
-The table below gives every row of the specification on the schematic (every cell as
-transistors, with junction areas and estimated wire loads, no layout yet). The corners are
-tt at 1.80 V and 27 C, ss at 1.62 V and -20 C with high resistors and capacitors, and ff at
-1.98 V and 85 C with low resistors and capacitors. The figures come
-from `signoff run signoff/junco.toml` on a clean clone of commit a3ba9de; the verdict of that
-run was SIGNOFF OPEN, with only the model row open.
+The tables below give every row of the specification and of the project's own. In every
+whole-filter figure junco_ota is the drawn cell, extracted by Magic with its wire
+capacitance (no estimated wire loads); the replica, the bias and the capacitor banks are
+schematic, with junction areas and estimated wire loads, as they are not drawn yet. The
+corners are tt at 1.80 V and 27 C, ss at 1.62 V and -20 C with high resistors and
+capacitors, and ff at 1.98 V and 85 C with low resistors and capacitors. The figures come
+from `signoff run signoff/junco.toml` on a clone of commit ed64cdd; the verdict of that run
+was SIGNOFF OPEN, with the model row, N at the upper vcm limit and the two crossing rows
+marked out of reach open (signoff/pending).
 
 | Row | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
-| function_tt, function: 1 MHz over 30 MHz gain from enable (dB) | at least 20 | 29.6 | 30.6 | 29.9 | schematic |
-| cutoff_error, after the code is chosen (%) | at most 5 | 0.73 (code 5) | 3.32 (code 0) | 1.20 (code 14) | schematic |
-| tuning_step, largest adjacent step (%) | at most 4 | 3.83 | 3.87 | 3.77 | schematic |
-| im3, two tones of 200 mVpp at 4.0 and 4.4 MHz (dBc) | at most -46 (stretch -55) | -74.7 | -70.9 | -77.9 | schematic |
-| noise, input-referred, 10 kHz to 10 MHz (uVrms) | at most 200 | 153 | 151 | 161 | schematic |
-| aux_im3_gain, one cell, auxiliary tail off minus on (dB) | at least 6 | 20.4 | 23.6 | 13.5 | schematic |
-| aux_im3_gain_mismatch, 20 fixed-seed samples, lowest (dB) | at least 6 | 6.14 | | | schematic |
-| wake, 1 % envelope settling from enable (us) | at most 2 (stretch 0.5) | 0.60 | 0.64 | 0.83 | schematic |
-| powerdown_current (uA) | at most 5 at ff | | | 0.26 | schematic |
-| power (mW) | at most 7 at tt | 3.78 | | | schematic |
-| cmfb_phase_margin, worst node or replica loop (deg) | at least 45 | 62.0 | 65.1 | 58.5 | schematic |
-| replica_phase_margin (deg) | at least 45 | 68.6 | 51.7 | 84.6 | schematic |
-| mirror_loop_margin, the replica error amplifier's own loop (deg) | at least 45 (own row) | 55.9 | 49.6 | 57.1 | schematic |
-| bias_startup, from enable and a supply ramp (us) | at most 2 | 0.61 | 0.75 | 1.27 | schematic |
+| function_tt, function: 1 MHz over 30 MHz gain from enable (dB) | at least 20 | 30.2 | 30.8 | 29.8 | junco_ota extracted |
+| cutoff_error, after the code is chosen (%) | at most 5 | 0.90 (code 6) | 1.68 (code 0) | 2.08 (code 15) | junco_ota extracted |
+| tuning_step, largest adjacent step (%) | at most 4 | 3.43 | 3.47 | 3.34 | junco_ota extracted |
+| im3, two tones of 200 mVpp at 4.0 and 4.4 MHz (dBc) | at most -46 (stretch -55) | -65.5 | -56.3 | -66.6 | junco_ota extracted |
+| noise, input-referred, 10 kHz to 10 MHz (uVrms) | at most 200 | 133 | 131 | 136 | junco_ota extracted |
+| wake, 1 % envelope settling from enable (us) | at most 2 (stretch 0.5) | 1.58 | 1.80 | 1.56 | junco_ota extracted |
+| powerdown_current, vdd + ibias + vcm (uA) | at most 5 at ff | | | 0.318 | junco_ota extracted |
+| power (mW) | at most 7 at tt | 3.45 | | | junco_ota extracted |
+| cmfb_phase_margin, worst node or replica loop (deg) | at least 45 | 59.0 | 58.5 | 60.8 | junco_ota extracted |
+| replica_phase_margin (deg) | at least 45 | 68.0 | 67.1 | 78.6 | junco_ota extracted |
+| bias_startup, from enable and a supply ramp (us) | at most 2 | 1.52 | 1.82 | 1.41 | junco_ota extracted |
 | model_agreement (dB) | at most 3 | | | | not built (pending) |
 
-The stretch IM3 row is met at every corner and the stretch wake-up row is missed by 0.10 to
-0.33 us. The plain cell (auxiliary tail off) reads -58.0, -52.7 and -62.4 dBc at tt, ss and
-ff in the same run. The replica sets N = G_M1*R to 1.88, 1.91 and 1.81 at tt, ss and ff,
-outside the plan's 4 % band (JUNCO design review record, findings DR3 and DR4).
+The stretch IM3 row is met at every corner, at ss by 1.3 dB, and the stretch wake-up row is
+missed by 1.06 to 1.30 us: the replica at twice the main cell takes the bias chain about
+1.5 us to settle. The power-down figure is 0.315 uA from vdd, 0.003 uA from vcm and
+0.00001 uA from ibias.
+
+The cell rows judge one transconductor, IM3 with its auxiliary tail off minus IM3 with it
+on. The schematic column comes from `signoff sim signoff/junco.toml cell_im3 --corner
+tt,ss,ff --schematic` on the same commit, the extracted column from the sign-off run above.
+signoff/junco_ota.toml, the configuration of the drawn cell, reads the same extracted
+figures and passes DRC, LVS and extraction, but holds its two rows open until the cells
+around junco_ota in the bench are drawn too.
+
+| Row | Limit | Schematic tt | ss | ff | Extracted tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| aux_im3_gain (dB) | at least 6 | 13.6 | 12.7 | 13.8 | 14.9 | 11.2 | 17.6 |
+| aux_im3_gain_mismatch, lowest of 20 fixed-seed samples (dB) | at least 6 | 11.8 | 11.0 | 12.3 | 11.3 | | |
+
+The plain cell (auxiliary tail off) reads -47.2, -43.7 and -50.8 dBc at tt, ss and ff on
+the extracted cell, and -62.0, -54.9 and -68.4 dBc with it on. The mismatch row is judged
+at tt; the schematic run made the 20 samples at ss and ff as well.
+
+Rows of the project's own, from the same sign-off run:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| mirror_loop_margin, the replica error amplifier's own loop (deg) | at least 45 | 60.2 | 59.7 | 62.2 |
+| follower_loop_margin, the auxiliary mirror's follower on vaux (deg) | at least 45 | 61.7 | 59.4 | 101.4 |
+| cm_step_overshoot, node common mode, codes 0 and 15 (%) | at most 20 | 10.0 | 10.7 | 12.6 |
+| cm_step_settling, to 2 % (ns) | at most 500 | 242 | 222 | 313 |
+| tail_headroom, smallest VDS - VDSAT of every tail (V) | at least 0.05 | 0.165 | 0.158 | 0.109 |
+| replica_n, G_M1*R of a main cell | 1.92 to 2.08 | 2.001 | 1.972 | 2.032 |
+| replica_n_vcm, at ff with vcm at 1.14 and 1.26 V | 1.92 to 2.08 | | | 2.017 and 2.081 (missed, pending) |
+| replica_n_mismatch, mean +/- 3 sigma of 20 samples | 1.92 to 2.08 | 1.937 to 2.068 | | |
+| crossing_cutoff_ss_hot, ss at 85 C (%) | at most 5 | | 6.76 (code 0, out of reach) | |
+| crossing_cutoff_ff_cold, ff at -20 C and 1.62 V (%) | at most 5 | | | 7.34 (code 15, out of reach) |
+
+The two crossing rows are unmet after three recorded attempts: the cutoff at code 0
+spans 9.32 to 16.05 MHz over the two crossings, a ratio of 1.72, and a 4-bit binary bank
+whose steps stay under 4 % cannot cover it (JUNCO design failure log, section 2.4). Each block's
+shortest bench at the other corner crossings is recorded by `make crossings` (JUNCO design
+review record, section 5).
 
 ## 3. Ports
 
@@ -65,7 +102,7 @@ The IP has the following ports, in the order of the `junco` subcircuit.
 |---|---|---|
 | vinp, vinn | input | Differential input from a 200 ohm differential source, common mode at vcm |
 | voutp, voutn | output | Differential output, loaded by the ADC with 2 pF from each side to vss |
-| vcm | input | Common-mode reference, 1.20 V +/- 5 % (1.14 V to 1.26 V), held while vdd is up, also in power-down |
+| vcm | input | Common-mode reference, 1.20 V +/- 5 % (1.14 V to 1.26 V), held while vdd is up, also in power-down; load 12.6 uA enabled (tt) and 0.003 uA in power-down (ff) |
 | ibias | input | 10 uA sunk by the IP from the chip's PMOS reference |
 | en | input | Enable, active high, 1.8 V CMOS |
 | auxen | input | Auxiliary pairs on when high; held high in use, low only for the comparison test |
@@ -79,8 +116,8 @@ window of the transconductor at ss.
 
 ## 4. Use
 
-The project needs ngspice 45, xschem with the SKY130 PDK under `PDK_ROOT`, tclsh with
-tcllib, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run`
+The project needs ngspice 45, xschem with the SKY130 PDK under `PDK_ROOT`, Magic, Netgen
+and KLayout, tclsh with tcllib, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run`
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list in signoff/pending.
 
@@ -89,6 +126,10 @@ item is on the pending list in signoff/pending.
 | `make` | Netlists the xschem cells into build/ and runs the function testbench at tt |
 | `make test` | Netlists, runs the measurement tests, and runs `signoff run` on every configuration in signoff/ |
 | `make records` | Recorded runs outside CI (code 15 wake, half amplitude, planted leakage, vcm limits) |
+| `make layout` | Draws junco_ota with Magic into build/layout (GDS and .mag) |
+| `make layout-png` | Writes doc/junco_ota_layout.png from the built GDS with KLayout |
+| `make mismatch` | 100-sample distribution of the cell's auxiliary gain at tt and ff, on the schematic |
+| `make crossings` | Each block's shortest bench at the corner crossings, on the extracted cell |
 
 `.ci/run` installs what is missing, calls `make test` and prints signoff/pending.
 
@@ -97,9 +138,10 @@ item is on the pending list in signoff/pending.
 | Path | Contents |
 |---|---|
 | xschem/ | Leaf cells: junco_ota, junco_replica, junco_bias, junco_capbank |
+| layout/junco_ota.tcl | Magic script that draws junco_ota with the PDK's device generators |
 | netlist/junco.spice | Top level: junco_core with its loops broken out, and junco |
 | benches/ | ngspice testbenches, one per row group, with shared fixtures in benches/lib |
 | tools/ | Tcl measurements read by the benches' post scripts |
 | tests/ | Known-answer tests of the measurements, and the planted faults |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review record and failure log |
+| signoff/ | Sign-off configurations of the filter and of the drawn cell, the locked limits and the pending list |
+| doc/ | Design review record, failure log, layout plot, and the records of the attempts at rows out of reach (doc/attempts) |
