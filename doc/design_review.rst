@@ -300,7 +300,7 @@ figure of each row from that run on a clone of commit ed64cdd.
      - 7.34 % (ff, -20 C, 1.62 V, code 15) and 6.76 % (ss, 85 C, code 0),
        out of reach (rows crossing_cutoff_ff_cold and
        crossing_cutoff_ss_hot); 4.51 % (ss transistors, low R and C) and
-       4.05 % (ff transistors, high R and C), pending for their margin
+       4.05 % (ff transistors, high R and C), met with under 1 % to spare
    * - crossing_tuning_step
      - at most 4 %
      - 3.56 % (ff transistors, high R and C)

@@ -199,7 +199,8 @@ the README gives the present figures with their run.
    no margin at either end. The widened bank of attempt 3 in section 6
    reached -5.3 % and +3.9 % with the step at ss at 4.02 %. Both
    crossings stay as rows of the project's own in signoff/junco.toml,
-   marked out of reach with their attempts, at -7.1 % and +6.7 %
+   marked out of reach with their attempts, at -7.1 % and +6.7 % at
+   commit 4727f82 and 6.76 % low and 7.34 % high at commit ed64cdd
    (``signoff sim signoff/junco.toml cutoff --corner ss --at temp=85``
    and ``--corner ff --at temp=-20 --at vdd=1.62``). The bank is 4-bit by
    the specification, so only a smaller spread would close the gap, for
@@ -742,7 +743,8 @@ below with the attempts made on it, in order. The figures are from
        -5.3 % and +3.9 %, but the largest step at ss reads 4.02 %, so it
        was not taken. Out of reach (2.4); with the twice-scale replica
        the sign-off run of commit ed64cdd reads 6.76 % low and 7.34 %
-       high. Records in doc/attempts.
+       high. Each attempt has a record, "Cutoff at the temperature
+       crossings: attempt 1" to "attempt 3".
 
 7. Layout
 =========

@@ -24,9 +24,5 @@ over the tuning_step limit of 4 %.
 Result: not taken, as it trades a locked row of the specification for a
 row of the project's own and still misses the ss crossing.
 
-Analysis: a 4-bit binary bank spans 1 + 15 u/C0, where u/C0 is the first
-step. With every step at most 4 % the span is at most about 1.6, and both
-crossings within 5 % need 1.72 x 0.95 / 1.05 = 1.56 with both ends exactly
-at the limit and no step margin. Only a smaller spread would close the gap,
-for example a Gm reference whose temperature coefficient cancels the
-resistor's.
+Analysis: JUNCO design failure log, section 2.4. A bank whose steps stay
+under 4 % spans too little for the 1.72 spread with margin at both ends.
