@@ -126,7 +126,7 @@ item is on the pending list in signoff/pending.
 | `make` | Netlists the xschem cells into build/ and runs the function testbench at tt |
 | `make test` | Netlists, runs the measurement tests, and runs `signoff run` on every configuration in signoff/ |
 | `make records` | Recorded runs outside CI (code 15 wake, half amplitude, planted leakage, vcm limits) |
-| `make layout` | Draws junco_ota with Magic into build/layout (GDS and .mag) |
+| `make layout` | Draws every drawn cell with Magic, each in build/layout/CELL, its GDS copied to build/layout |
 | `make layout-png` | Writes doc/junco_ota_layout.png from the built GDS with KLayout |
 | `make mismatch` | 100-sample distribution of the cell's auxiliary gain at tt and ff, on the schematic |
 | `make crossings` | Each block's shortest bench at the corner crossings, on the extracted cell |
