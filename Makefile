@@ -26,13 +26,23 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem $(HOMEDIR)/.xs
 build/xschem $(HOMEDIR)/.xschem:
 	mkdir -p $@
 
+# ------------------------------------------------------------------ model
+.PHONY: model
+model: build/model/junco_gm.osdi
+
+build/model/junco_gm.osdi: model/junco_gm.va | build/model
+	openvaf $< -o $@
+
+build/model:
+	mkdir -p $@
+
 # ------------------------------------------------------------------ tests
-test: netlists layout unit signoff
+test: netlists layout model unit signoff
 
 unit:
 	tclsh tests/measure.test
 
-signoff: netlists layout
+signoff: netlists layout model
 	@for config in $(CONFIGS); do \
 	    echo "==== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

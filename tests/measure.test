@@ -645,6 +645,82 @@ test post-cm-missing {a missing code run fails the post} -body {
 } -returnCodes error -match glob -result {*no data file*}
 
 # ------------------------------------------------------------------
+# odd-order fit
+# ------------------------------------------------------------------
+
+# sweep from -stop to stop with an offset and an even term that the fit
+# must ignore
+proc transfer {step stop terms} {
+    set voltage {}
+    set current {}
+    set count [expr {int(round($stop / $step))}]
+    for {set k -$count} {$k <= $count} {incr k} {
+        set v [expr {$k * $step}]
+        set i [expr {3e-6 + 2e-5 * $v * $v}]
+        foreach {order g} $terms {
+            set i [expr {$i + $g * pow($v, $order)}]
+        }
+        lappend voltage $v
+        lappend current $i
+    }
+    return [list $voltage $current]
+}
+
+proc within {values expected tolerance} {
+    foreach value $values reference $expected {
+        if {abs($value - $reference) > $tolerance * abs($reference)} {
+            return "$value against $reference"
+        }
+    }
+    return ok
+}
+
+test fit-1 {cubic with gm1 0.27 mS and gm3 -0.13 mA/V3 read back within 1 %} -body {
+    lassign [transfer 0.005 0.4 {1 2.7e-4 3 -1.3e-4}] voltage current
+    within [measure::odd_fit $voltage $current 0.3 {1 3}] {2.7e-4 -1.3e-4} 0.01
+} -result ok
+
+test fit-2 {a positive gm3 reads positive, and a reversed sense reads negative gm1} -body {
+    lassign [transfer 0.005 0.4 {1 2.7e-4 3 1.3e-4}] voltage current
+    set plus [measure::odd_fit $voltage $current 0.3 {1 3}]
+    lassign [transfer 0.005 0.4 {1 -2.7e-4 3 -1.3e-4}] voltage current
+    set reversed [measure::odd_fit $voltage $current 0.3 {1 3}]
+    list [within $plus {2.7e-4 1.3e-4} 0.01] [within $reversed {-2.7e-4 -1.3e-4} 0.01]
+} -result {ok ok}
+
+test fit-3 {fifth and seventh order read back in the order asked, either way round} -body {
+    lassign [transfer 0.005 0.4 {1 2.7e-4 3 6e-5 5 -1.5e-3 7 3e-3}] voltage current
+    list [within [measure::odd_fit $voltage $current 0.3 {1 3 5 7}] {2.7e-4 6e-5 -1.5e-3 3e-3} 0.01] \
+         [within [measure::odd_fit $voltage $current 0.3 {7 5 3 1}] {3e-3 -1.5e-3 6e-5 2.7e-4} 0.01]
+} -result {ok ok}
+
+test fit-4 {the residual of a cubic fitted to a curve with a fifth-order term} -body {
+    lassign [transfer 0.005 0.4 {1 2.7e-4 5 -1.5e-3}] voltage current
+    set terms [measure::odd_fit $voltage $current 0.3 {1 3 5}]
+    set exact [measure::fit_error $voltage $current 0.3 {1 3 5} $terms]
+    set cubic [measure::fit_error $voltage $current 0.3 {1 3} [measure::odd_fit $voltage $current 0.3 {1 3}]]
+    list [expr {$exact < 1e-9}] [expr {$cubic > 1e-3}]
+} -result {1 1}
+
+test fit-5 {a sweep without the mirror point is refused} -body {
+    lassign [transfer 0.005 0.4 {1 2.7e-4}] voltage current
+    measure::odd_fit [lreplace $voltage 30 30] [lreplace $current 30 30] 0.3 {1 3}
+} -returnCodes error -match glob -result {*no point at*}
+
+test fit-6 {a sweep shorter than the fit range is refused} -body {
+    lassign [transfer 0.005 0.2 {1 2.7e-4}] voltage current
+    measure::odd_fit $voltage $current 0.3 {1 3}
+} -returnCodes error -match glob -result {*short of the fit range*}
+
+test fit-7 {a garbled point, an even order and unequal lists are refused} -body {
+    lassign [transfer 0.005 0.4 {1 2.7e-4}] voltage current
+    list [catch {measure::odd_fit $voltage [lreplace $current 5 5 1.x] 0.3 {1 3}} message] \
+         [string match *numbers* $message] \
+         [catch {measure::odd_fit $voltage $current 0.3 {1 2}}] \
+         [catch {measure::odd_fit $voltage [lrange $current 1 end] 0.3 {1 3}}]
+} -result {1 1 1 1}
+
+# ------------------------------------------------------------------
 # summary
 # ------------------------------------------------------------------
 

@@ -617,3 +617,155 @@ proc measure::kick_response {time values start width stop window tolerance} {
     return [dict create baseline $baseline peak $peak settle $settle \
                 overshoot [overshoot $t $v $release $extreme $baseline]]
 }
+
+# ------------------------------------------------------------------
+# odd-order fit of a transfer curve
+# ------------------------------------------------------------------
+
+# Least-squares fit of the odd part (i(v) - i(-v)) / 2 over |v| <= range
+# to the sum of g_k v^k for k in orders, returned in the same order. The
+# sweep must hold -v for every v in the range. The fit runs on v / range,
+# so that the powers stay near one.
+proc measure::odd_fit {voltage current range orders} {
+    if {[llength $voltage] != [llength $current]} {
+        error "measure: sweep has [llength $voltage] voltages and [llength $current] currents"
+    }
+    if {![string is double -strict $range] || $range <= 0} {
+        error "measure: fit range '$range' is not a positive number"
+    }
+    foreach k $orders {
+        if {![string is integer -strict $k] || $k < 1 || $k % 2 == 0} {
+            error "measure: fit order '$k' is not an odd positive integer"
+        }
+    }
+
+    # mirror points
+    set grain [expr {1e-6 * $range}]
+    set byKey {}
+    foreach v $voltage i $current {
+        if {![string is double -strict $v] || ![string is double -strict $i]} {
+            error "measure: sweep point '$v $i' is not a pair of numbers"
+        }
+        dict set byKey [expr {round($v / $grain)}] $i
+    }
+    set points {}
+    set widest 0.0
+    foreach v $voltage i $current {
+        if {$v <= 0 || $v > $range * (1 + 1e-9)} {
+            continue
+        }
+        set key [expr {-round($v / $grain)}]
+        if {![dict exists $byKey $key]} {
+            error "measure: sweep has no point at [expr {-$v}] to mirror $v"
+        }
+        lappend points [expr {$v / $range}] [expr {($i - [dict get $byKey $key]) / 2.0}]
+        set widest [expr {max($widest, $v)}]
+    }
+    set count [expr {[llength $points] / 2}]
+    if {$count < [llength $orders] + 2} {
+        error "measure: only $count sweep points in 0 < v <= $range for [llength $orders] terms"
+    }
+    if {$widest < 0.99 * $range} {
+        error "measure: sweep ends at $widest, short of the fit range $range"
+    }
+
+    # normal equations
+    set size [llength $orders]
+    set matrix {}
+    set vector {}
+    for {set row 0} {$row < $size} {incr row} {
+        set kr [lindex $orders $row]
+        set line {}
+        for {set col 0} {$col < $size} {incr col} {
+            set kc [lindex $orders $col]
+            set sum 0.0
+            foreach {x y} $points {
+                set sum [expr {$sum + pow($x, $kr + $kc)}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+        set sum 0.0
+        foreach {x y} $points {
+            set sum [expr {$sum + pow($x, $kr) * $y}]
+        }
+        lappend vector $sum
+    }
+    set scaled [solve $matrix $vector]
+
+    set result {}
+    foreach k $orders c $scaled {
+        lappend result [expr {$c / pow($range, $k)}]
+    }
+    return $result
+}
+
+# Gaussian elimination with partial pivoting.
+proc measure::solve {matrix vector} {
+    set size [llength $vector]
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $col]) < 1e-300} {
+            error "measure: singular fit"
+        }
+        if {$pivot != $col} {
+            set swap [lindex $matrix $col]
+            lset matrix $col [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $col]
+            lset vector $col [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
+            for {set k $col} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $col $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $col]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Largest deviation of the odd part from the fitted terms over the range,
+# relative to the fitted current at the range's end.
+proc measure::fit_error {voltage current range orders terms} {
+    set grain [expr {1e-6 * $range}]
+    set byKey {}
+    foreach v $voltage i $current {
+        dict set byKey [expr {round($v / $grain)}] $i
+    }
+    set worst 0.0
+    set end 0.0
+    foreach k $orders g $terms {
+        set end [expr {$end + $g * pow($range, $k)}]
+    }
+    if {$end == 0} {
+        error "measure: fitted current vanishes at the end of the range"
+    }
+    foreach v $voltage i $current {
+        if {$v <= 0 || $v > $range * (1 + 1e-9)} {
+            continue
+        }
+        set odd [expr {($i - [dict get $byKey [expr {-round($v / $grain)}]]) / 2.0}]
+        set fitted 0.0
+        foreach k $orders g $terms {
+            set fitted [expr {$fitted + $g * pow($v, $k)}]
+        }
+        set worst [expr {max($worst, abs($odd - $fitted))}]
+    }
+    return [expr {$worst / abs($end)}]
+}

@@ -1,0 +1,53 @@
+// ------------------------------------------------------------------
+// junco_gm.va  Behavioural model of the JUNCO transconductor
+// ------------------------------------------------------------------
+`include "disciplines.vams"
+
+module junco_gm(inp, inn, outp, outn, vcm, vss);
+    inout inp, inn, outp, outn, vcm, vss;
+    electrical inp, inn, outp, outn, vcm, vss;
+
+    // odd terms of the output current, per side, in powers of V(inp, inn)
+    parameter real gm1  = 0.27e-3 from (0:inf);
+    parameter real gm3  = 0.0;
+    parameter real gm5  = 0.0;
+    parameter real gm7  = 0.0;
+    parameter real gm9  = 0.0;
+
+    // output conductance per side, to the common-mode level
+    parameter real gout = 1e-6 from [0:inf);
+
+    // common-mode feedback, per side
+    parameter real gcm  = 1e-3 from (0:inf);
+
+    // node capacitances per pin, to vss
+    parameter real cout = 0.1e-12 from [0:inf);
+    parameter real cin  = 0.1e-12 from [0:inf);
+
+    real vid;
+
+    analog begin
+        vid = V(inp, inn);
+
+        // signal current, out of outn and into outp
+        I(outn, outp) <+ gm1 * vid;
+        I(outn, outp) <+ gm3 * pow(vid, 3);
+        I(outn, outp) <+ gm5 * pow(vid, 5);
+        I(outn, outp) <+ gm7 * pow(vid, 7);
+        I(outn, outp) <+ gm9 * pow(vid, 9);
+
+        // output conductance
+        I(outp, vcm) <+ gout * V(outp, vcm);
+        I(outn, vcm) <+ gout * V(outn, vcm);
+
+        // common mode held at vcm
+        I(outp, vcm) <+ 0.5 * gcm * (V(outp, vcm) + V(outn, vcm));
+        I(outn, vcm) <+ 0.5 * gcm * (V(outp, vcm) + V(outn, vcm));
+
+        // node capacitances
+        I(outp, vss) <+ cout * ddt(V(outp, vss));
+        I(outn, vss) <+ cout * ddt(V(outn, vss));
+        I(inp, vss)  <+ cin * ddt(V(inp, vss));
+        I(inn, vss)  <+ cin * ddt(V(inn, vss));
+    end
+endmodule
