@@ -3,9 +3,9 @@
 // ------------------------------------------------------------------
 `include "disciplines.vams"
 
-module junco_gm(inp, inn, outp, outn, vcm, vss);
-    inout inp, inn, outp, outn, vcm, vss;
-    electrical inp, inn, outp, outn, vcm, vss;
+module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
+    inout inp, inn, outp, outn, vcm, vtail, vss;
+    electrical inp, inn, outp, outn, vcm, vtail, vss;
 
     // odd terms of the output current, per side, in powers of V(inp, inn)
     parameter real gm1  = 0.27e-3 from (0:inf);
@@ -13,6 +13,13 @@ module junco_gm(inp, inn, outp, outn, vcm, vss);
     parameter real gm5  = 0.0;
     parameter real gm7  = 0.0;
     parameter real gm9  = 0.0;
+
+    // tail line: gate capacitance, charge drawn by the tail node's
+    // even-order swing, and the relative change of gm1 with the line
+    parameter real ctail  = 0.0 from [0:inf);
+    parameter real qtail  = 0.0;
+    parameter real ktail  = 0.0;
+    parameter real vtail0 = 0.0;
 
     // output conductance per side, to the common-mode level
     parameter real gout = 1e-6 from [0:inf);
@@ -35,6 +42,7 @@ module junco_gm(inp, inn, outp, outn, vcm, vss);
         I(outn, outp) <+ gm5 * pow(vid, 5);
         I(outn, outp) <+ gm7 * pow(vid, 7);
         I(outn, outp) <+ gm9 * pow(vid, 9);
+        I(outn, outp) <+ ktail * (V(vtail, vss) - vtail0) * gm1 * vid;
 
         // output conductance
         I(outp, vcm) <+ gout * V(outp, vcm);
@@ -49,5 +57,9 @@ module junco_gm(inp, inn, outp, outn, vcm, vss);
         I(outn, vss) <+ cout * ddt(V(outn, vss));
         I(inp, vss)  <+ cin * ddt(V(inp, vss));
         I(inn, vss)  <+ cin * ddt(V(inn, vss));
+
+        // tail line
+        I(vtail, vss) <+ ctail * ddt(V(vtail, vss));
+        I(vtail, vss) <+ ddt(qtail * vid * vid);
     end
 endmodule

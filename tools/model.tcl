@@ -7,14 +7,15 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # ------------------------------------------------------------------ settings
-# The input cell sees the sum of both tones, 0.2 V at 200 mVpp each. The
-# auxiliary pair leaves gm3 and gm5 of opposite sign and similar weight
-# there, so the fit runs half as far again and takes gm7 to hold the shape.
-# The sweep reaches 0.6 V and takes its own, wider fit.
-set fit(agreement) {range 0.3 orders {1 3 5 7}}
+# The input cell sees the sum of both tones, 0.2 V at 200 mVpp each, and the
+# fit spans exactly that. The auxiliary pair leaves gm3 and gm5 of opposite
+# sign and similar weight there, so gm7 is needed to hold the shape. The
+# sweep reaches 0.6 V and takes its own, wider fit.
+set fit(agreement) {range 0.2 orders {1 3 5 7}}
 set fit(sweep)     {range 0.6 orders {1 3 5 7 9}}
-set fit(blocker)   {range 0.3 orders {1 3 5 7}}
+set fit(blocker)   {range 0.2 orders {1 3 5 7}}
 set sweepPeaks     {0.025 0.05 0.075 0.1 0.15 0.2 0.25 0.3}
+set inputPoints    {-0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2}
 set window         2.5e-6
 set blockerWindow  2.4e-6
 
@@ -102,8 +103,15 @@ proc deck_head {title} {
 # input drive the input capacitance.
 proc fit_cell {range orders} {
     global root
+    global inputPoints
+    set input ""
+    set index 0
+    foreach v $inputPoints {
+        append input "alter vdm dc = $v\nac dec 1 4meg 40meg\nwrdata fit_input_$index.txt i(vsensep) i(vtsense)\n"
+        incr index
+    }
     set text [deck_head "JUNCO model fit, one transconductor on its bias chain"]
-    append text [string map [list @ROOT@ $root @RANGE@ [expr {$range * 1.2}]] {
+    append text [string map [list @ROOT@ $root @RANGE@ [expr {$range * 1.2}] @INPUT@ $input] {
 .include @ROOT@/benches/lib/fixture.sp
 
 vdd      vdd   0     {vdd}
@@ -117,17 +125,32 @@ vauxen   auxen 0     {vdd}
 
 xbias    ibias en vbn vbp vdd 0 junco_bias
 xrep     vcm tail tail vaux rcmo rcmo emirror emirror auxd auxd vbn vbp en vdd 0 junco_replica
-xdut     vinp vinn outp outn vcm cmfb cmfb tail vaux vbn en auxen vdd 0 junco_ota
+xdut     vinp vinn outp outn vcm cmfb cmfb celltail vaux vbn en auxen vdd 0 junco_ota
 vholdp   outp  vcm   dc 0 ac 0
 vholdn   outn  vcm   dc 0 ac 0
+
+* the cell's tail gate follows the replica through a sense source, which
+* also steps it and drives it without disturbing the replica loop
+etail    tailcopy 0  tail 0 1
+vtsense  tailcopy celltail dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let tail_op = v(tail)
+echo "tail_op = $&tail_op"
+
 dc vdm -@RANGE@ @RANGE@ 0.005
 let idiff = (i(vholdp) - i(vholdn)) / 2
 wrdata fit_dc.txt idiff
+
+alter vdm dc = 0.01
+dc vtsense -0.005 0.005 0.005
+let idiff = (i(vholdp) - i(vholdn)) / 2
+wrdata fit_tail.txt idiff
+alter vdm dc = 0
 
 alter @vholdp[acmag] = 0.5
 alter @vholdn[acmag] = -0.5
@@ -141,13 +164,17 @@ wrdata fit_common.txt i(vholdp)
 alter @vholdp[acmag] = 0
 alter @vholdn[acmag] = 0
 alter @vdm[acmag] = 1
-ac dec 1 100k 10meg
-wrdata fit_input.txt i(vsensep)
+@INPUT@alter vdm dc = 0
+alter @vdm[acmag] = 0
+alter @vtsense[acmag] = 1
+ac dec 1 4meg 40meg
+wrdata fit_tail_ac.txt i(vtsense)
 echo "fit_done = 1"
 .endc
 .end
 }]
-    echoed [run_deck fit $text] fit_done
+    set output [run_deck fit $text]
+    echoed $output fit_done
 
     # odd terms
     set sweep [table fit_dc.txt]
@@ -166,7 +193,7 @@ echo "fit_done = 1"
     # admittances: the sources drive 0.5 V on each pin, and a cell that
     # loads the pin draws current out of the source
     set pi [expr {acos(-1.0)}]
-    foreach {file name} {fit_output.txt vholdp fit_common.txt vholdp fit_input.txt vsensep} {
+    foreach {file name} {fit_output.txt vholdp fit_common.txt vholdp} {
         set run [table $file]
         set f [measure::scale $run]
         set re [measure::column $run i($name)]
@@ -177,8 +204,41 @@ echo "fit_done = 1"
     dict set parameters gout [expr {-[lindex $admittance(fit_output.txt) 0]}]
     dict set parameters cout [expr {-[lindex $admittance(fit_output.txt) 1]}]
     dict set parameters gcm  [expr {-[lindex $admittance(fit_common.txt) 0]}]
-    dict set parameters cin  [lindex $admittance(fit_input.txt) 1]
-    foreach name {gout cout gcm cin} {
+
+    # input capacitance of one pin and the charge that the cell draws from
+    # the tail line, at 4 MHz with the pair steered by a DC input; the tail
+    # charge goes as qtail vid^2, so its slope against vid is 2 qtail vid
+    set tailcharge {}
+    set index 0
+    foreach v $inputPoints {
+        set run [table fit_input_$index.txt]
+        set omega [expr {2 * $pi * [lindex [measure::scale $run] 0]}]
+        if {$v == 0} {
+            dict set parameters cin [expr {[lindex [measure::column $run i(vsensep) imag] 0] / ($omega * 0.5)}]
+        }
+        lappend tailcharge [expr {[lindex [measure::column $run i(vtsense) imag] 0] / $omega}]
+        incr index
+    }
+    if {![dict exists $parameters cin]} {
+        error "model: the input points hold no zero"
+    }
+    lassign [measure::odd_fit $inputPoints $tailcharge [lindex $inputPoints end] {1}] slope
+    dict set parameters qtail [expr {$slope / 2.0}]
+
+    # tail gate capacitance, and the change of gm1 with a step of the line
+    set run [table fit_tail_ac.txt]
+    dict set parameters ctail [expr {-[lindex [measure::column $run i(vtsense) imag] 0] \
+                                         / (2 * $pi * [lindex [measure::scale $run] 0])}]
+    set run [table fit_tail.txt]
+    set step [measure::scale $run]
+    set gm [measure::column $run idiff]
+    if {[llength $step] != 3} {
+        error "model: the tail step holds [llength $step] points, not 3"
+    }
+    set slope [expr {-([lindex $gm 2] - [lindex $gm 0]) / ([lindex $step 2] - [lindex $step 0]) / 0.01}]
+    dict set parameters ktail [expr {$slope / ([lindex $gm 1] / 0.01)}]
+    dict set parameters vtail0 [echoed $output tail_op]
+    foreach name {gout cout gcm cin ctail} {
         if {[dict get $parameters $name] <= 0} {
             error "model: fitted $name [dict get $parameters $name] is not positive"
         }
@@ -196,49 +256,37 @@ proc print_fit {parameters} {
     figure gcm_ms  [expr {1e3 * [dict get $parameters gcm]}]
     figure cout_ff [expr {1e15 * [dict get $parameters cout]}]
     figure cin_ff  [expr {1e15 * [dict get $parameters cin]}]
+    figure ctail_ff [expr {1e15 * [dict get $parameters ctail]}]
+    figure qtail_fc_v2 [expr {1e15 * [dict get $parameters qtail]}]
+    figure ktail_per_v [dict get $parameters ktail]
+    figure vtail0_v [dict get $parameters vtail0]
 }
 
 # ------------------------------------------------------------------ filters
 # The model filter is the top netlist with every junco_ota replaced by the
-# Verilog-A cell. The replica and the bias drive nothing in it, so they go.
+# Verilog-A cell, on the same replica and bias, whose tail line couples the
+# cells.
 proc model_netlist {parameters} {
-    global root osdi
+    global root
     set text [read_text [file join $root netlist junco.spice]]
     set cells [regsub -all -line {^(XGM_\S+ .*) junco_ota$} $text {\1 junco_gm_cell} text]
     if {$cells != 5} {
         error "model: found $cells transconductors in the top netlist, not 5"
     }
-    # Their nets keep a DC path to vss, because some have no other driver.
-    set held {}
-    foreach instance {Xreplica Xbias} {
-        if {[regexp -all -line "^$instance .*\$" $text] != 1} {
-            error "model: the top netlist has no single $instance line"
-        }
-        regexp -line "^$instance (.*)\$" $text -> nodes
-        regsub -line "^$instance .*\$" $text "" text
-        foreach net [lrange $nodes 0 end-1] {
-            if {$net ni {vdd vss} && $net ni $held} {
-                lappend held $net
-            }
-        }
-    }
-    set holds ""
-    foreach net $held {
-        append holds "rhold_$net $net vss 1g\n"
-    }
-    set text [string map [list "\n.ends junco_core" "\n${holds}.ends junco_core"] $text]
 
     set card ".model junco_gm_model junco_gm"
     foreach k [dict get $parameters orders] {
         append card " gm$k=[dict get $parameters gm$k]"
     }
-    foreach name {gout gcm cout cin} {
+    foreach name {gout gcm cout cin ctail qtail ktail vtail0} {
         append card " $name=[dict get $parameters $name]"
     }
 
-        return "$text
+    # The common-mode feedback nets keep a DC path to vss, because only the
+    # cells drive them.
+    return "$text
 .subckt junco_gm_cell inp inn outp outn vcm cmo cmg vtail vaux vbn en auxen vdd vss
-ngm   inp inn outp outn vcm vss junco_gm_model
+ngm   inp inn outp outn vcm vtail vss junco_gm_model
 rcmo  cmo   vss 1g
 rcmg  cmg   vss 1g
 .ends junco_gm_cell
@@ -247,7 +295,7 @@ $card
 }
 
 # The im3 bench's own deck, with its tones and window, on either filter.
-proc im3_deck {title netlistPath codeText peak output} {
+proc im3_deck {title netlistPath codeText peak output {low 4.0meg} {high 4.4meg} {probe ""}} {
     global root osdi
     set text [read_text [file join $root benches im3.sp]]
     set text [regsub {^[^\n]*\n} $text ""]
@@ -264,10 +312,19 @@ proc im3_deck {title netlistPath codeText peak output} {
         }
         set text [string map [list $choose $codeText] $text]
     }
-    foreach tone {vtone1 vtone2} {
-        if {![regsub -line "^($tone .* sin\\(0) 0\\.1 " $text "\\1 $peak " text]} {
-            error "model: the im3 bench's $tone is not a 0.1 V sine"
+    foreach tone {vtone1 vtone2} frequency [list $low $high] default {4.0meg 4.4meg} {
+        if {![regsub -line "^($tone .* sin\\(0) 0\\.1 $default\\)" $text "\\1 $peak $frequency)" text]} {
+            error "model: the im3 bench's $tone is not a 0.1 V sine at $default"
         }
+    }
+    if {$probe ne ""} {
+        if {[string first "alter ven dc = 0" $text] < 0} {
+            error "model: the im3 bench no longer starts from power-down"
+        }
+        set text [string map [list "alter ven dc = 0" "ac lin 1 $probe $probe
+let gain_probe = mag(v(voutp) - v(voutn))
+echo \"gain_probe = \$&gain_probe\"
+alter ven dc = 0"] $text]
     }
     if {[string first "wrdata im3.txt" $text] < 0} {
         error "model: the im3 bench no longer writes im3.txt"
@@ -291,6 +348,24 @@ proc im3_of {file} {
     set time [measure::scale $run]
     set stop [lindex $time end]
     return [measure::im3_dbc $time [measure::column $run vod] 4.0e6 4.4e6 [expr {$stop - $window}] $stop]
+}
+
+# Product at 2 f1 - f2 referred to the input through the filter's gain there,
+# against the input tone.
+proc blocker_of {file gain peak} {
+    global blockerWindow
+    set run [table $file]
+    set time [measure::scale $run]
+    set stop [lindex $time end]
+    set product [measure::tone $time [measure::column $run vod] 5.0e6 [expr {$stop - $blockerWindow}] $stop]
+    return [measure::db [expr {$product / $gain / $peak}]]
+}
+
+proc blocker_run {name netlistPath codeText} {
+    set output [run_deck $name [im3_deck "JUNCO out-of-band blocker IM3" $netlistPath $codeText 0.1 \
+                                    $name.txt 20meg 35meg 5meg]]
+    set gain [echoed $output gain_probe]
+    return [list [echoed $output code] $gain [blocker_of $name.txt $gain 0.1]]
 }
 
 proc transistor_im3 {peak} {
@@ -335,6 +410,26 @@ proc sweep {} {
         lassign [model_im3 $parameters $peak $code] - model
         figure im3_model_[format %03d [expr {round(2000 * $peak)}]]_dbc $model
     }
+}
+
+proc blocker {} {
+    global fit folder
+    set parameters [fit_cell [dict get $fit(blocker) range] [dict get $fit(blocker) orders]]
+    print_fit $parameters
+    set path [file join $folder model_filter.spice]
+    write_text $path [model_netlist $parameters]
+    lassign [blocker_run blocker_model $path ""] code gain im3
+    figure code $code
+    figure gain_5mhz_db [measure::db $gain]
+    figure blocker_model_dbc $im3
+}
+
+proc blocker_transistor {} {
+    global root
+    lassign [blocker_run blocker_transistor [file join $root netlist junco.spice] ""] code gain im3
+    figure code $code
+    figure gain_5mhz_db [measure::db $gain]
+    figure blocker_transistor_dbc $im3
 }
 
 if {$argc != 1 || [lindex $argv 0] ni {agreement sweep blocker blocker_transistor}} {
