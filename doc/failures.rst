@@ -746,6 +746,14 @@ below with the attempts made on it, in order. The figures are from
        high. Each attempt has a record, "Cutoff at the temperature
        crossings: attempt 1" to "attempt 3".
 
+   * - model_agreement
+     - 5.6 dB at tt, model -71.1 dBc against -65.5 dBc
+     - 1: gm7 added to the fit over 0.3 V, 2.47, 3.78 and 1.37 dB at
+       tt, ss and ff (8.1). 2: tail line of the five cells in the model,
+       with quasi-static input and transcapacitance terms, 11.3 dB at tt
+       (8.2, 8.3). 3: those terms dropped and the fit over the input
+       cell's 0.2 V, 2.43, 1.76 and 1.19 dB (met, 8.4).
+
 7. Layout
 =========
 
@@ -901,3 +909,52 @@ below with the attempts made on it, in order. The figures are from
    No ideal source may stand between the IP's blocks, so the bench keeps
    its real neighbours, and both rows stay on the pending list until
    those three cells are drawn.
+
+8. Behavioural model
+====================
+
+8.1 Cubic fit blind to the cancellation residue
+   The first Verilog-A cell took gm1, gm3 and gm5 from a fit over 0.3 V and
+   read -71.1 dBc at tt against -65.5 dBc on the transistors. The auxiliary
+   pair leaves gm3 and gm5 of opposite sign and similar weight, so the
+   filter's IM3 swung by 4 dB with the fit range (0.1 to 0.3 V). A seventh
+   order term holds the shape, and the model then read 2.47, 3.78 and
+   1.37 dB from the transistors at tt, ss and ff (``signoff sim
+   signoff/junco.toml model --corner tt,ss,ff``, commit 3c57cb4 with gm7).
+
+8.2 Tail line shared by the five cells
+   At ss the model stayed 3.8 dB better than the transistors. The
+   candidates were ruled out in turn on the ss corner. The output
+   conductance has a cubic part of 0.3 uA/V3 against 4 uA/V, and gm does
+   not move with the output at 0.1 V. One cell with its outputs held reads
+   -60.4 dBc at 4 MHz and -60.9 dBc at 0.4 MHz against -60.6 dBc from its
+   fit, so the cell alone is quasi-static, while the transistor filter
+   reads -64.0 dBc at 1.0 and 1.1 MHz and -56.3 dBc at 4.0 and 4.4 MHz.
+   Holding vaux by a source left -56.3 dBc. A 20 pF capacitor on the tail
+   line in a longer run gave -60.9 dBc, within 0.4 dB of the model. The
+   even-order swing of each cell's tail node couples through its tail
+   device into the line that all five cells share, and the line modulates
+   every tail. The model now has a tail pin with the gate capacitance, the
+   charge drawn as qtail vid^2 and the change of gm1 with the line, all
+   from runs of one cell, and the model filter keeps the real replica and
+   bias. Decoupling the line in the circuit was tried with 10 pF at the
+   top level, which delayed the wake to 2.04 us at ss and read -47.7 dBc in
+   the im3 bench's window, so it was not taken.
+
+8.3 Quasi-static capacitance terms
+   The input capacitance and the transcapacitance both change with the
+   pair's steering (746 fF at zero, 981 and 656 fF at -0.2 and 0.2 V on one
+   pin at ss). Cubic charge terms fitted from AC runs at DC points moved
+   the model filter at tt from -68.9 to -76.7 dBc, 11.3 dB from the
+   transistors. One cell alone changes by only 0.45 dB between 0.4 and
+   4 MHz, so terms worth 7 dB in the filter do not describe the cell, and
+   they were dropped.
+
+8.4 Fit range
+   With the tail line in the model, a fit over 0.3 V read 3.48 dB at tt. The
+   fit now spans the input cell's two-tone peak of 0.2 V, over which the
+   agreement reads 2.43, 1.76 and 1.19 dB at tt, ss and ff (``signoff sim``
+   of the model bench, commit 39ea12e, junco_ota and junco_bias extracted).
+   The fit at 0.25 V reads 2.71 dB at tt, so the margin depends on this
+   choice.
+
