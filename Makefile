@@ -2,7 +2,8 @@
 # Makefile  JUNCO netlists, tests and sign-off
 # ------------------------------------------------------------------
 
-CELLS    := junco_ota junco_replica junco_bias junco_capbank
+BANKS    := junco_capbank1 junco_capbank2 junco_capbank3
+CELLS    := junco_ota junco_replica junco_bias $(BANKS)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM   := xschem -n -s -q -x --rcfile xschemrc
@@ -22,6 +23,10 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem $(HOMEDIR)/.xs
 	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	grep -q '^\.subckt $* ' $@
+
+# the three banks are one schematic with the sizes of each written in
+$(BANKS:%=build/xschem/%.spice): build/xschem/%.spice: build/xschem/junco_capbank.spice tools/capbank.tcl
+	tclsh tools/capbank.tcl $* $< $@
 
 build/xschem $(HOMEDIR)/.xschem:
 	mkdir -p $@
@@ -46,7 +51,10 @@ clean:
 # in an empty folder of its own and its GDS copied up to build/layout.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
-DRAWN := junco_ota
+DRAWN := junco_ota $(BANKS)
+
+# the banks share one script, which reads the cell's name from CELL
+script = $(if $(filter $(BANKS),$*),junco_capbank,$*)
 
 .PHONY: layout layout-png $(DRAWN:%=layout-%)
 layout: $(DRAWN:%=layout-%)
@@ -54,7 +62,7 @@ layout: $(DRAWN:%=layout-%)
 $(DRAWN:%=layout-%): layout-%: build/xschem/%.spice
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$*
-	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	cd build/layout/$* && CELL=$* $(MAGIC) ../../../layout/$(script).tcl < /dev/null > magic.log 2>&1
 	test -s build/layout/$*/$*.gds && test -s build/layout/$*/$*.mag
 	cp build/layout/$*/$*.gds build/layout/$*.gds
 

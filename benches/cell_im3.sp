@@ -24,7 +24,7 @@ xgmd    vcm vcm node1p node1n vcm cmfb1 cmfb1 tail vaux vbn en auxen vdd 0 junco
 * node 1 load: termination, bank at code 6, the next cell's input
 xrt1a   node1p rt1mid 0 sky130_fd_pr__res_high_po W=1.41 L=term_l mult=1
 xrt1b   rt1mid node1n 0 sky130_fd_pr__res_high_po W=1.41 L=term_l mult=1
-xcb1    node1p node1n 0 c6 c6 0 vdd 0 junco_capbank side=bank1_side nfix=bank1_nfix ngnd=bank1_ngnd wsw=3 wpad=6
+xcb1    node1p node1n 0 c6 c6 0 vdd 0 junco_capbank1
 vcode6  c6     0   {vdd}
 xgma    node1p node1n node2p node2n vcm cmfb2 cmfb2 tail vaux vbn en auxen vdd 0 junco_ota
 xrt2a   node2p rt2mid 0 sky130_fd_pr__res_high_po W=1.41 L=term_l mult=1

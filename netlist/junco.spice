@@ -3,11 +3,8 @@
 * ==============================================================================
 
 * ==============================================================================
-* Bank sizes, shared with the cell testbench
+* Termination length, shared with the cell testbench
 * ==============================================================================
-.param bank1_side = 11.05  bank1_nfix = 7  bank1_ngnd = 0
-.param bank2_side = 15.40  bank2_nfix = 8  bank2_ngnd = 0
-.param bank3_side = 11.07  bank3_nfix = 5   bank3_ngnd = 1
 .param term_l = 7.51
 
 * ==============================================================================
@@ -24,12 +21,10 @@ XGM_B   voutn  voutp  node2p node2n vcm cmo2 cmg2 tail vaux vbn en auxen vdd vss
 XGM_C   node2p node2n voutp  voutn  vcm cmo3 cmg3 tail vaux vbn en auxen vdd vss junco_ota
 XGM_D   node2n node2p node1p node1n vcm cmo1 cmg1 tail vaux vbn en auxen vdd vss junco_ota
 
-* capacitor banks
-* Unit sides and fixed units set by AC runs of the whole filter at tt, ss and ff,
-* so that the tt code sits near 6 and every step stays under 4 %.
-XCB1 node1p node1n code3 code2 code1 code0 vdd vss junco_capbank side=bank1_side nfix=bank1_nfix ngnd=bank1_ngnd wsw=3 wpad=6
-XCB2 node2p node2n code3 code2 code1 code0 vdd vss junco_capbank side=bank2_side nfix=bank2_nfix ngnd=bank2_ngnd wsw=6 wpad=6
-XCB3 voutp  voutn  code3 code2 code1 code0 vdd vss junco_capbank side=bank3_side nfix=bank3_nfix ngnd=bank3_ngnd wsw=3 wpad=6
+* capacitor banks, sized in tools/capbank.tcl
+XCB1 node1p node1n code3 code2 code1 code0 vdd vss junco_capbank1
+XCB2 node2p node2n code3 code2 code1 code0 vdd vss junco_capbank2
+XCB3 voutp  voutn  code3 code2 code1 code0 vdd vss junco_capbank3
 
 * terminations, 4.0 kohm differential at tt, set for -6.0 dB passband gain
 * with the cells' output resistance

@@ -21,8 +21,8 @@ C {devices/param.sym} 0 -300 0 0 {name=s1 value=defaults format="**** begin user
 T {Instance parameters. side: MIM unit side (um), nfix: floating fixed units,} 0 -260 0 0 0.2 0.2 {}
 T {ngnd: grounded unit pairs, wsw: switch width per unit (um),} 0 -240 0 0 0.2 0.2 {}
 T {wpad: extra switch width per unit that keeps the off plate load binary (um).} 0 -220 0 0 0.2 0.2 {}
-T {xschem writes no parameters on a top .subckt line, so they follow it} 0 -200 0 0 0.2 0.2 {}
-T {as a continuation line kept inside a user code block.} 0 -180 0 0 0.2 0.2 {}
+T {Defaults only. tools/capbank.tcl writes the sizes of each of the} 0 -200 0 0 0.2 0.2 {}
+T {three banks in their place (junco_capbank1 to junco_capbank3).} 0 -180 0 0 0.2 0.2 {}
 T {Fixed part} 300 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CF1 model=cap_mim_m3_1 W=side L=side MF='nfix-floor(nfix/2)' spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l1 lab=p}
