@@ -1,0 +1,524 @@
+# ------------------------------------------------------------------
+# junco_capbank.tcl  Magic layout of a JUNCO capacitor bank
+# ------------------------------------------------------------------
+drc off
+snap internal
+set cell $env(CELL)
+load $cell
+units microns
+
+# ------------------------------------------------------------------ sizes
+# The three banks differ only in their sizes, which tools/capbank.tcl
+# writes into each bank's netlist, so the table is read from there.
+# Each device is kept as kind, W, L, nf, units and nets. MOS nets are
+# drain, gate, source; MIM nets are top plate first.
+set netlist ../../xschem/$cell.spice
+set file [open $netlist]
+foreach line [split [read $file] \n] {
+    if {![string match X* $line]} continue
+    set name [string range [lindex $line 0] 1 end]
+    foreach pair [regexp -all -inline {\m(?:W|L|nf|m)=[^ ']+} $line] {
+        lassign [split $pair =] key value
+        set param($key) $value
+    }
+    switch -glob -- $line {
+        "* sky130_fd_pr__cap_mim_m3_1 *" {
+            lassign $line - top bottom
+            set device($name) [list mim $param(W) $param(L) 1 $param(m) [list $top $bottom]]
+        }
+        "* sky130_fd_pr__nfet_01v8 *" {
+            lassign $line - drain gate source body
+            if {$body ne "vss" || $param(m) != 1} { error "$name: body $body, m $param(m)" }
+            set device($name) [list nfet $param(W) $param(L) $param(nf) 1 [list $drain $gate $source]]
+        }
+        default { error "$name: no layout for this device" }
+    }
+}
+close $file
+set ports {p n code3 code2 code1 code0 vdd vss}
+
+# ------------------------------------------------------------------ floorplan
+# Columns hold the units of one top plate in the order p n n p p n n p, so
+# that both sides share the centre of the array. Each group sits on pairs
+# of slots mirrored through that centre: group 0 with a spare unit on the
+# innermost pair, the binary groups spread over the next pairs and the
+# fixed and grounded units outside them.
+set columns {p n n p p n n p}
+proc units {top} {
+    set result {}
+    foreach name [lsort -dictionary [array names ::device]] {
+        lassign $::device($name) kind - - - units nets
+        if {$kind eq "mim" && [lindex $nets 0] eq $top} {
+            lappend result {*}[lrepeat $units [list $name [lindex $nets 1]]]
+        }
+    }
+    return $result
+}
+set rows 0
+foreach top {p n} {
+    set rows [expr {max($rows, ([llength [units $top]] + 3) / 4)}]
+}
+
+# slot pairs of one side, nearest the centre first
+proc pairs {top} {
+    global columns rows
+    set count [llength $columns]
+    set result {}
+    for {set c 0} {$c < $count / 2} {incr c} {
+        if {[lindex $columns $c] ne $top} continue
+        for {set r 0} {$r < $rows} {incr r} {
+            set mirror [list [expr {$count - 1 - $c}] [expr {$rows - 1 - $r}]]
+            set distance [expr {hypot($c - ($count - 1) / 2.0, $r - ($rows - 1) / 2.0)}]
+            lappend result [list $distance [list $c $r] $mirror]
+        }
+    }
+    return [lmap pair [lsort -real -index 0 $result] {lrange $pair 1 2}]
+}
+
+# units of one side in the order of its pairs
+proc arrange {top} {
+    set groups [dict create]
+    foreach unit [units $top] { dict lappend groups [lindex $unit 1] $unit }
+    set binary {}
+    set other {}
+    foreach bottom [dict keys $groups] {
+        if {[string match inner_* $bottom]} { lappend binary $bottom } else { lappend other $bottom }
+    }
+    set binary [lsort -command [list apply {{groups a b} {
+        expr {[llength [dict get $groups $a]] - [llength [dict get $groups $b]]}
+    }} $groups] $binary]
+
+    # odd units pair up, the smallest group's first
+    set singles {}
+    foreach bottom [concat $binary $other] {
+        set members [dict get $groups $bottom]
+        if {[llength $members] % 2} {
+            lappend singles [lindex $members end]
+            dict set groups $bottom [lrange $members 0 end-1]
+        }
+    }
+    if {[llength $singles] % 2} { lappend singles {} }
+    set mixed {}
+    foreach {a b} $singles { lappend mixed [list $a $b] }
+
+    # binary pairs spread by their place within their own group
+    set spread {}
+    foreach bottom $binary {
+        set members [dict get $groups $bottom]
+        set count [expr {[llength $members] / 2}]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend spread [list [expr {($i + 0.5) / $count}] [expr {-$count}] [lrange $members [expr {2*$i}] [expr {2*$i+1}]]]
+        }
+    }
+    set spread [lmap item [lsort -real -index 0 [lsort -integer -index 1 $spread]] {lindex $item 2}]
+
+    set outer {}
+    foreach bottom $other {
+        foreach {a b} [dict get $groups $bottom] { lappend outer [list $a $b] }
+    }
+    return [concat [lrange $mixed 0 0] $spread $outer [lrange $mixed 1 end]]
+}
+
+foreach top {p n} {
+    set tokens [arrange $top]
+    set slots [pairs $top]
+    if {[llength $tokens] > [llength $slots]} { error "$top: [llength $tokens] pairs in [llength $slots] slot pairs" }
+    foreach token $tokens pair [lrange $slots 0 [expr {[llength $tokens] - 1}]] {
+        foreach unit $token slot $pair {
+            if {$unit ne ""} { set slot_unit($slot) $unit }
+        }
+    }
+}
+
+# the array in the log, top row first, each slot by its bottom-plate net
+for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
+    set line {}
+    for {set c 0} {$c < [llength $columns]} {incr c} {
+        set text .
+        if {[info exists slot_unit([list $c $r])]} {
+            lassign $slot_unit([list $c $r]) name bottom
+            set text [string map {inner_ ""} $bottom]
+        }
+        append line [format %-6s $text]
+    }
+    puts $line
+}
+
+# ------------------------------------------------------------------ rules
+# spaces and widths in um; tracks of nets not listed are 0.4 wide
+set space(track)   0.3
+set space(column)  1.6
+set space(plate)   1.4
+set space(unit)    1.0
+set space(spine)   0.4
+set space(bus)     1.5
+set tapwidth       0.6
+set spinewidth     0.4
+set powerwidth     1.2
+set strapwidth     2.0
+set buswidth       2.0
+set latchup        14.0
+array set width {
+    vdd  0.6    vss  0.6
+}
+
+# ------------------------------------------------------------------ painting
+proc grid {v} { expr {round($v / 0.005) * 0.005} }
+proc um {v} { format %.3fum [grid $v] }
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc square {layer x y half} {
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+}
+proc wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] \
+                [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
+}
+
+proc via1 {x y} { square via1 $x $y 0.13; square metal1 $x $y 0.16; square metal2 $x $y 0.16 }
+proc via2 {x y} { square via2 $x $y 0.14; square metal2 $x $y 0.2; square metal3 $x $y 0.2 }
+proc via3 {x y} { square via3 $x $y 0.16; square metal3 $x $y 0.2; square metal4 $x $y 0.21 }
+
+# ------------------------------------------------------------------ devices
+proc unit {name} {
+    lassign $::device($name) kind W L nf
+    switch $kind {
+        nfet {
+            return [list sky130_fd_pr__nfet_01v8 w [expr {double($W) / $nf}] l $L nf $nf guard 0 topc 1 botc 0]
+        }
+        mim {
+            return [list sky130_fd_pr__cap_mim_m3_1 w $W l $L]
+        }
+    }
+}
+
+# kit device with its lower-left corner at x y; returns its bounding box
+proc place {instance name x y} {
+    set params [lassign [unit $name] model]
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$model $instance {*}$params
+    select cell $instance
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# rectangles of one layer in a placed device, in the top cell's um, read
+# from the .mag files that writeall leaves (top cell in units of 0.005 um)
+proc contacts {instance layer} {
+    global cell use shape
+    if {![info exists use]} {
+        set file [open $cell.mag]
+        foreach line [split [read $file] \n] {
+            switch [lindex $line 0] {
+                use       { lassign $line - def name }
+                transform { set use($name) [list $def {*}[lrange $line 1 6]] }
+            }
+        }
+        close $file
+    }
+    lassign $use($instance) def a b c d e f
+    if {![info exists shape($def)]} {
+        # a child without magscale is in lambda, 0.01 um
+        set shape($def) 2.0
+        set file [open $def.mag]
+        foreach line [split [read $file] \n] {
+            switch -glob -- $line {
+                "magscale *" { set shape($def) [expr {2.0 * [lindex $line 1] / [lindex $line 2]}] }
+                "<< * >>"    { set now [lindex $line 1] }
+                "rect *"     { lappend shape($def,$now) [lrange $line 1 4] }
+            }
+        }
+        close $file
+    }
+    set result {}
+    if {![info exists shape($def,$layer)]} { return $result }
+    foreach r $shape($def,$layer) {
+        lassign [lmap v $r {expr {$v * $shape($def)}}] x1 y1 x2 y2
+        lassign [list [expr {($a*$x1 + $b*$y1 + $c) * 0.005}] [expr {($d*$x1 + $e*$y1 + $f) * 0.005}] \
+                      [expr {($a*$x2 + $b*$y2 + $c) * 0.005}] [expr {($d*$x2 + $e*$y2 + $f) * 0.005}]] x1 y1 x2 y2
+        lappend result [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+    }
+    return [lsort -real -index 0 $result]
+}
+
+# net, x, y range and side of every terminal of a placed transistor. At
+# L = 0.15 um the kit puts the gate pads of a multi-finger device on both
+# ends of alternate fingers, so the pads of each end are strapped on
+# metal1 and the two straps joined beside the device; the sources and
+# drains then leave on metal2, over the lower strap.
+proc terminals {instance nets} {
+    lassign $nets drain gate source
+    set result {}
+    set i 0
+    set strips [contacts $instance ndiffc]
+    foreach r $strips {
+        lassign $r x1 y1 x2 y2
+        lappend result [list [expr {$i % 2 ? $drain : $source}] [expr {($x1+$x2)/2}] $y1 $y2 down]
+        incr i
+    }
+    set middle [expr {([lindex $strips 0 1] + [lindex $strips 0 3]) / 2}]
+    set left [expr {[lindex $strips 0 0] - 0.55}]
+    set ends {}
+    foreach pad [contacts $instance polycont] {
+        dict lappend ends [expr {[lindex $pad 1] > $middle ? "top" : "bottom"}] $pad
+    }
+    foreach end [dict keys $ends] {
+        set pads [dict get $ends $end]
+        set x1 [lindex $pads 0 0]
+        set x2 [lindex $pads end 2]
+        lassign [lindex $pads 0] - y1 - y2
+        if {[dict size $ends] > 1} { set x1 [expr {$left + 0.04}] }
+        rect metal1 [expr {$x1-0.04}] [expr {$y1-0.03}] [expr {$x2+0.04}] [expr {$y2+0.03}]
+        set level($end) [expr {($y1 + $y2) / 2}]
+        if {$end eq "top"} { lappend result [list $gate [expr {($x1+$x2)/2}] $y1 $y2 up] }
+    }
+    if {[dict size $ends] > 1} {
+        wire metal1 0.23 [expr {$left + 0.115}] $level(bottom) [expr {$left + 0.115}] $level(top)
+    }
+    return $result
+}
+
+proc trackwidth {net} {
+    expr {[info exists ::width($net)] ? $::width($net) : 0.4}
+}
+
+# half the room a track takes, at least that of a via2 pad
+proc halfwidth {net} {
+    expr {max([trackwidth $net] / 2.0, 0.2)}
+}
+
+# ------------------------------------------------------------------ switch row
+# Each group's switch and hold sit side by side, group 3 outermost, the p
+# side on the left and the n side on the right.
+set switches {}
+foreach side {p n} {
+    set order [expr {$side eq "p" ? {3 2 1 0} : {0 1 2 3}}]
+    foreach group $order {
+        set pair [list MS[string toupper $side]$group MH[string toupper $side]$group]
+        if {$side eq "n"} { set pair [lreverse $pair] }
+        lappend switches {*}$pair
+    }
+}
+
+# tracks below the row for sources and drains, above it for gates
+set lower {}
+set upper {}
+foreach name $switches {
+    lassign [lindex $device($name) 5] drain gate source
+    foreach net [list $source $drain] { if {$net ni $lower} { lappend lower $net } }
+    if {$gate ni $upper} { lappend upper $gate }
+}
+
+set tap 0.7
+set y [expr {$tap + 0.8}]
+foreach net $lower {
+    set y [expr {$y + [halfwidth $net]}]
+    dict set tracks down $net $y
+    set y [expr {$y + [halfwidth $net] + $space(track)}]
+}
+set y [expr {$y + 0.5}]
+
+set x 0.0
+set ceiling $y
+foreach name $switches {
+    if {$x > 0} { set x [expr {$x + $space(unit)}] }
+    lassign [place ${name}_1 $name $x $y] x1 y1 x2 y2
+    set placed($name) 1
+    set x $x2
+    set ceiling [expr {max($ceiling, $y2)}]
+}
+set rowend $x
+
+set y [expr {$ceiling + 0.25}]
+foreach net $upper {
+    set y [expr {$y + [halfwidth $net]}]
+    dict set tracks up $net $y
+    set y [expr {$y + [halfwidth $net] + $space(track)}]
+}
+
+# A second tap above the gate tracks keeps the tall switch fingers within
+# the latch-up distance (LU.2) of a substrate tap.
+set taps [list $tap]
+if {$ceiling - $tap > $latchup} {
+    lappend taps [expr {$y + 0.4}]
+    set y [expr {$y + 0.8}]
+}
+set rowtop [expr {$y + 0.3}]
+
+# ------------------------------------------------------------------ array
+# The kit's unit is its metal3 plate and a via3 column for the bottom
+# plate, 1.86 um wider and 0.4 um taller than the MIM itself.
+set first [lindex [lsort -dictionary [array names slot_unit]] 0]
+set side [lindex $device([lindex $slot_unit($first) 0]) 1]
+set unitwidth  [expr {$side + 1.86}]
+set unitheight [expr {$side + 0.4}]
+set pitch [expr {$unitwidth + $space(column)}]
+
+# a channel below each row holds one track for each bottom-plate net of the row
+set y [expr {$rowtop + $space(bus) + $buswidth}]
+set nbus [expr {$y - $buswidth / 2}]
+for {set r 0} {$r < $rows} {incr r} {
+    set nets {}
+    for {set c 0} {$c < [llength $columns]} {incr c} {
+        if {[info exists slot_unit([list $c $r])]} {
+            set bottom [lindex $slot_unit([list $c $r]) 1]
+            if {$bottom ni $nets} { lappend nets $bottom }
+        }
+    }
+    set y [expr {$y + $space(plate) + 0.3}]
+    foreach net [lsort -dictionary $nets] {
+        set y [expr {$y + [halfwidth $net]}]
+        dict set channel $r $net $y
+        set y [expr {$y + [halfwidth $net] + $space(track)}]
+    }
+    set y [expr {$y - $space(track) + 0.3}]
+    set rowbase($r) $y
+    set y [expr {$y + $unitheight}]
+}
+set pbus [expr {$y + $space(bus) + $buswidth / 2}]
+
+foreach slot [lsort -dictionary [array names slot_unit]] {
+    lassign $slot c r
+    lassign $slot_unit($slot) name bottom
+    set instance ${name}_[incr placed($name)]
+    place $instance $name [expr {$c * $pitch}] $rowbase($r)
+    lappend drawn [list $instance $name $slot]
+}
+set arrayend [expr {[llength $columns] * $pitch - $space(column)}]
+
+writeall force
+
+# ------------------------------------------------------------------ switch wiring
+set pins {}
+foreach name $switches {
+    lappend pins {*}[terminals ${name}_1 [lindex $device($name) 5]]
+}
+
+# Vias on the strips of a tall device are staggered, since adjacent strips
+# of a single finger are only 0.44 um apart.
+set i 0
+foreach pin $pins {
+    lassign $pin net x y1 y2 side
+    set y [dict get $tracks $side $net]
+    if {$side eq "down"} {
+        set middle [expr {($y1 + $y2) / 2}]
+        if {$y2 - $y1 > 1.0} { set middle [expr {$middle + ([incr i] % 2 ? -0.25 : 0.25)}] }
+        via1 $x $middle
+        wire metal2 0.2 $x $y $x $middle
+    } else {
+        wire metal1 0.23 $x $y $x [expr {($y1 + $y2) / 2}]
+    }
+    via1 $x $y
+    lappend span($side,$net) $x
+}
+
+# sources and drains on metal1 tracks under the row, gates on metal2 above it
+set wires {}
+foreach {side layer} {down metal1 up metal2} {
+    dict for {net y} [dict get $tracks $side] {
+        set xs [lsort -real $span($side,$net)]
+        lappend wires [list $net [trackwidth $net] [expr {[lindex $xs 0] - 0.2}] $y $layer]
+    }
+}
+
+# substrate taps along the row
+foreach tap $taps {
+    rect psd -0.3 [expr {$tap - 0.4}] $rowend [expr {$tap + 0.4}]
+    rect psc -0.1 [expr {$tap - 0.2}] [expr {$rowend - 0.2}] [expr {$tap + 0.2}]
+    rect locali -0.2 [expr {$tap - 0.3}] [expr {$rowend - 0.1}] [expr {$tap + 0.3}]
+    for {set x 0.1} {$x < $rowend - 0.3} {set x [expr {$x + 0.5}]} { square mcon $x $tap 0.085 }
+    lappend wires [list vss $tapwidth -0.2 $tap metal1]
+}
+
+# ------------------------------------------------------------------ array wiring
+# bottom plates by a metal3 stub down to their channel track
+foreach unit $drawn {
+    lassign $unit instance name slot
+    lassign $slot c r
+    lassign [lindex $device($name) 5] top bottom
+    set x [expr {$c * $pitch + 1.2}]
+    set y [dict get $channel $r $bottom]
+    wire metal3 0.6 $x $y $x [expr {$rowbase($r) + 0.5}]
+    via2 $x $y
+    lappend stubs($r,$bottom) $x
+}
+dict for {r nets} $channel {
+    dict for {net y} $nets {
+        set x [lindex [lsort -real $stubs($r,$net)] 0]
+        lappend wires [list $net [trackwidth $net] [expr {$x - 0.2}] $y metal2]
+    }
+}
+
+# top plates by a metal4 strap along each column to the bus of its side
+lassign [lindex [contacts [lindex $drawn 0 0] mimcapcontact] 0] x1 - x2
+set strap [expr {($x1 + $x2) / 2 - [lindex $drawn 0 2 0] * $pitch}]
+for {set c 0} {$c < [llength $columns]} {incr c} {
+    set x [expr {$c * $pitch + $strap}]
+    if {[lindex $columns $c] eq "p"} {
+        wire metal4 $strapwidth $x [expr {$rowbase(0) + 1.0}] $x $pbus
+    } else {
+        wire metal4 $strapwidth $x $nbus $x [expr {$rowbase([expr {$rows - 1}]) + $unitheight - 1.0}]
+    }
+}
+
+# ------------------------------------------------------------------ spines
+set spines {}
+foreach wire $wires { set net [lindex $wire 0]; if {$net ni $spines} { lappend spines $net } }
+foreach net $ports { if {$net ni $spines} { lappend spines $net } }
+set x [expr {max($arrayend, $rowend) + 2.0}]
+foreach net $spines {
+    set w [expr {$net in {vdd vss} ? $powerwidth : $spinewidth}]
+    set x [expr {$x + $w / 2}]
+    set spine($net) [list $x $w]
+    set x [expr {$x + $w / 2 + $space(spine)}]
+}
+
+foreach wire $wires {
+    lassign $wire net w x1 y layer
+    set x [lindex $spine($net) 0]
+    if {$layer eq "metal1"} { via1 $x $y }
+    via2 $x $y
+    lappend reach($net) $y
+    wire $layer $w $x1 $y [expr {$x + 0.2}] $y
+}
+
+# buses of the two sides to their spines
+foreach {net y} [list n $nbus p $pbus] {
+    set x [lindex $spine($net) 0]
+    wire metal4 $buswidth [expr {$strap - $strapwidth / 2}] $y $x $y
+    via3 $x $y
+    lappend reach($net) $y
+}
+
+# ------------------------------------------------------------------ ports
+foreach net $spines {
+    lassign $spine($net) x w
+    if {[info exists reach($net)]} {
+        set ys [lsort -real $reach($net)]
+    } else {
+        set ys [list $rowtop]
+    }
+    set low [lindex $ys 0]
+    set high [expr {max([lindex $ys end], $low + 1.0)}]
+    wire metal3 $w $x $low $x $high
+    if {$net in $ports} {
+        label $net c metal3
+        port make
+    }
+}
+
+# ------------------------------------------------------------------ checks
+foreach name [array names device] {
+    set expected [lindex $device($name) 4]
+    set count [expr {[info exists placed($name)] ? $placed($name) : 0}]
+    if {$count != $expected} { error "$name: $count units drawn, $expected in the table" }
+}
+
+writeall force
+gds write $cell.gds
+quit -noprompt
