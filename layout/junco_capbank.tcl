@@ -146,11 +146,13 @@ for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
 
 # ------------------------------------------------------------------ rules
 # spaces and widths in um; tracks of nets not listed are 0.4 wide
-set space(track)   0.3
+set space(track)   0.8
+set space(sides)   2.0
 set space(column)  1.6
 set space(plate)   1.4
 set space(unit)    1.0
 set space(spine)   0.4
+set space(channel) 2.0
 set space(bus)     1.5
 set tapwidth       0.6
 set spinewidth     0.4
@@ -191,7 +193,11 @@ proc unit {name} {
             return [list sky130_fd_pr__nfet_01v8 w [expr {double($W) / $nf}] l $L nf $nf guard 0 topc 1 botc 0]
         }
         mim {
-            return [list sky130_fd_pr__cap_mim_m3_1 w $W l $L]
+            # Magic adds the overlap of the contact's metal4 and the bottom
+            # plate to the MIM, although the top plate lies between them, so
+            # the contact is narrowed to a strip under the column strap.
+            set coverage [expr {100.0 * $::strapwidth / ($W - 0.4)}]
+            return [list sky130_fd_pr__cap_mim_m3_1 w $W l $L ccov $coverage]
         }
     }
 }
@@ -275,10 +281,17 @@ proc terminals {instance nets} {
         if {[dict size $ends] > 1} { set x1 [expr {$left + 0.04}] }
         rect metal1 [expr {$x1-0.04}] [expr {$y1-0.03}] [expr {$x2+0.04}] [expr {$y2+0.03}]
         set level($end) [expr {($y1 + $y2) / 2}]
-        if {$end eq "top"} { lappend result [list $gate [expr {($x1+$x2)/2}] $y1 $y2 up] }
+        if {$end eq "top" && $gate ne $drain} { lappend result [list $gate [expr {($x1+$x2)/2}] $y1 $y2 up] }
     }
     if {[dict size $ends] > 1} {
         wire metal1 0.23 [expr {$left + 0.115}] $level(bottom) [expr {$left + 0.115}] $level(top)
+    }
+
+    # a hold's gate joins its drain strip over the strip's upper end
+    if {$gate eq $drain} {
+        if {[llength $strips] != 2 || [dict size $ends] != 1} { error "$instance: diode of more than one finger" }
+        lassign [lindex $strips 1] x1 - x2 y2
+        rect metal1 [expr {$x1 - 0.13}] [expr {$y2 - 0.1}] [expr {$x2 + 0.03}] [expr {$level(top) + 0.115}]
     }
     return $result
 }
@@ -292,54 +305,131 @@ proc halfwidth {net} {
     expr {max([trackwidth $net] / 2.0, 0.2)}
 }
 
+# side of the bank that a net follows, p, n or neither
+proc half {net} {
+    if {$net in {p n}} { return $net }
+    if {[regexp {^inner_([pn])[0-9]+$} $net - which]} { return $which }
+    return ""
+}
+
+# Nets of one bundle in order across it, p side first and n side last, so
+# that the two sides meet only across a static net or a gap (an empty item).
+proc bundle {nets} {
+    set order {}
+    foreach which {p {} n} {
+        set members [lmap net $nets {expr {[half $net] eq $which ? $net : [continue]}}]
+        lappend order {*}[lsort -dictionary [expr {$which eq "p" ? "-decreasing" : "-increasing"}] $members]
+    }
+    set result {}
+    set last ""
+    foreach net $order {
+        if {$last eq "p" && [half $net] eq "n"} { lappend result {} }
+        lappend result $net
+        set last [half $net]
+    }
+    return $result
+}
+
+# tracks of one bundle from y up; returns the level of each and the top
+proc stack {nets y} {
+    global space
+    set levels {}
+    foreach net [bundle $nets] {
+        if {$net eq ""} { set y [expr {$y + $space(sides)}]; continue }
+        set y [expr {$y + [halfwidth $net]}]
+        dict set levels $net $y
+        set y [expr {$y + [halfwidth $net] + $space(track)}]
+    }
+    return [list $levels [expr {$y - $space(track)}]]
+}
+
+# ------------------------------------------------------------------ spine channel
+# Every net runs on a metal3 spine in a channel between the two halves of
+# the array, which keeps the bottom-plate tracks short, ordered as the
+# tracks are, with the static nets between the two sides.
+set spines $ports
+foreach name [lsort -dictionary [array names device]] {
+    foreach net [lindex $device($name) 5] { if {$net ni $spines} { lappend spines $net } }
+}
+set spines [bundle $spines]
+
+# The kit's unit is its metal3 plate and a via3 column for the bottom
+# plate, 1.86 um wider and 0.4 um taller than the MIM itself.
+set first [lindex [lsort -dictionary [array names slot_unit]] 0]
+set unitside [lindex $device([lindex $slot_unit($first) 0]) 1]
+set unitwidth  [expr {$unitside + 1.86}]
+set unitheight [expr {$unitside + 0.4}]
+set pitch [expr {$unitwidth + $space(column)}]
+set half [expr {[llength $columns] / 2}]
+
+set x [expr {$half * $pitch - $space(column) + $space(channel)}]
+set gapstart $x
+foreach net $spines {
+    if {$net eq ""} { set x [expr {$x + $space(sides)}]; continue }
+    set w [expr {$net in {vdd vss} ? $powerwidth : $spinewidth}]
+    set x [expr {$x + $w / 2}]
+    set spine($net) [list $x $w]
+    set x [expr {$x + $w / 2 + $space(spine)}]
+}
+set gapend [expr {$x - $space(spine) + $space(channel)}]
+set spines [lsearch -all -inline -not -exact $spines {}]
+
+proc column {c} {
+    global pitch half gapstart gapend space
+    expr {$c < $half ? $c * $pitch : $gapend + ($c - $half) * $pitch}
+}
+
 # ------------------------------------------------------------------ switch row
 # Each group's switch and hold sit side by side, group 3 outermost, the p
-# side on the left and the n side on the right.
-set switches {}
-foreach side {p n} {
-    set order [expr {$side eq "p" ? {3 2 1 0} : {0 1 2 3}}]
-    foreach group $order {
-        set pair [list MS[string toupper $side]$group MH[string toupper $side]$group]
-        if {$side eq "n"} { set pair [lreverse $pair] }
-        lappend switches {*}$pair
+# side left of the spine channel and the n side right of it.
+foreach which {p n} {
+    set switches($which) {}
+    foreach group [expr {$which eq "p" ? {3 2 1 0} : {0 1 2 3}}] {
+        set pair [list MS[string toupper $which]$group MH[string toupper $which]$group]
+        if {$which eq "n"} { set pair [lreverse $pair] }
+        lappend switches($which) {*}$pair
     }
 }
+set switches(all) [concat $switches(p) $switches(n)]
 
 # tracks below the row for sources and drains, above it for gates
 set lower {}
 set upper {}
-foreach name $switches {
+foreach name $switches(all) {
     lassign [lindex $device($name) 5] drain gate source
     foreach net [list $source $drain] { if {$net ni $lower} { lappend lower $net } }
-    if {$gate ni $upper} { lappend upper $gate }
+    if {$gate ne $drain && $gate ni $upper} { lappend upper $gate }
 }
 
 set tap 0.7
-set y [expr {$tap + 0.8}]
-foreach net $lower {
-    set y [expr {$y + [halfwidth $net]}]
-    dict set tracks down $net $y
-    set y [expr {$y + [halfwidth $net] + $space(track)}]
-}
+lassign [stack $lower [expr {$tap + 0.8}]] levels y
+dict set tracks down $levels
 set y [expr {$y + 0.5}]
 
-set x 0.0
 set ceiling $y
-foreach name $switches {
-    if {$x > 0} { set x [expr {$x + $space(unit)}] }
-    lassign [place ${name}_1 $name $x $y] x1 y1 x2 y2
-    set placed($name) 1
-    set x $x2
-    set ceiling [expr {max($ceiling, $y2)}]
+foreach which {p n} {
+    set x 0.0
+    foreach name $switches($which) {
+        if {$x > 0} { set x [expr {$x + $space(unit)}] }
+        lassign [place ${name}_1 $name $x $y] x1 y1 x2 y2
+        set placed($name) 1
+        set x $x2
+        set ceiling [expr {max($ceiling, $y2)}]
+    }
+    set shift [expr {$which eq "p" ? $gapstart - $space(channel) - $x : $gapend + $space(channel)}]
+    foreach name $switches($which) {
+        select cell ${name}_1
+        move e [um $shift]
+        select clear
+    }
+    set extent($which) [list $shift [expr {$shift + $x}]]
 }
-set rowend $x
+set rowstart [lindex $extent(p) 0]
+set rowend [lindex $extent(n) 1]
 
-set y [expr {$ceiling + 0.25}]
-foreach net $upper {
-    set y [expr {$y + [halfwidth $net]}]
-    dict set tracks up $net $y
-    set y [expr {$y + [halfwidth $net] + $space(track)}]
-}
+lassign [stack $upper [expr {$ceiling + 0.25}]] levels y
+dict set tracks up $levels
+set y [expr {$y + $space(track)}]
 
 # A second tap above the gate tracks keeps the tall switch fingers within
 # the latch-up distance (LU.2) of a substrate tap.
@@ -351,14 +441,6 @@ if {$ceiling - $tap > $latchup} {
 set rowtop [expr {$y + 0.3}]
 
 # ------------------------------------------------------------------ array
-# The kit's unit is its metal3 plate and a via3 column for the bottom
-# plate, 1.86 um wider and 0.4 um taller than the MIM itself.
-set first [lindex [lsort -dictionary [array names slot_unit]] 0]
-set side [lindex $device([lindex $slot_unit($first) 0]) 1]
-set unitwidth  [expr {$side + 1.86}]
-set unitheight [expr {$side + 0.4}]
-set pitch [expr {$unitwidth + $space(column)}]
-
 # a channel below each row holds one track for each bottom-plate net of the row
 set y [expr {$rowtop + $space(bus) + $buswidth}]
 set nbus [expr {$y - $buswidth / 2}]
@@ -370,13 +452,9 @@ for {set r 0} {$r < $rows} {incr r} {
             if {$bottom ni $nets} { lappend nets $bottom }
         }
     }
-    set y [expr {$y + $space(plate) + 0.3}]
-    foreach net [lsort -dictionary $nets] {
-        set y [expr {$y + [halfwidth $net]}]
-        dict set channel $r $net $y
-        set y [expr {$y + [halfwidth $net] + $space(track)}]
-    }
-    set y [expr {$y - $space(track) + 0.3}]
+    lassign [stack $nets [expr {$y + $space(plate) + 0.3}]] levels y
+    dict set channel $r $levels
+    set y [expr {$y + 0.3}]
     set rowbase($r) $y
     set y [expr {$y + $unitheight}]
 }
@@ -386,16 +464,15 @@ foreach slot [lsort -dictionary [array names slot_unit]] {
     lassign $slot c r
     lassign $slot_unit($slot) name bottom
     set instance ${name}_[incr placed($name)]
-    place $instance $name [expr {$c * $pitch}] $rowbase($r)
+    place $instance $name [column $c] $rowbase($r)
     lappend drawn [list $instance $name $slot]
 }
-set arrayend [expr {[llength $columns] * $pitch - $space(column)}]
 
 writeall force
 
 # ------------------------------------------------------------------ switch wiring
 set pins {}
-foreach name $switches {
+foreach name $switches(all) {
     lappend pins {*}[terminals ${name}_1 [lindex $device($name) 5]]
 }
 
@@ -417,22 +494,22 @@ foreach pin $pins {
     lappend span($side,$net) $x
 }
 
-# sources and drains on metal1 tracks under the row, gates on metal2 above it
+# Tracks run from their farthest pin to the spine: sources and drains on
+# metal1 under the row, gates on metal2 above it, plates on metal2.
 set wires {}
 foreach {side layer} {down metal1 up metal2} {
     dict for {net y} [dict get $tracks $side] {
-        set xs [lsort -real $span($side,$net)]
-        lappend wires [list $net [trackwidth $net] [expr {[lindex $xs 0] - 0.2}] $y $layer]
+        lappend wires [list $net [trackwidth $net] $span($side,$net) $y $layer]
     }
 }
 
 # substrate taps along the row
 foreach tap $taps {
-    rect psd -0.3 [expr {$tap - 0.4}] $rowend [expr {$tap + 0.4}]
-    rect psc -0.1 [expr {$tap - 0.2}] [expr {$rowend - 0.2}] [expr {$tap + 0.2}]
-    rect locali -0.2 [expr {$tap - 0.3}] [expr {$rowend - 0.1}] [expr {$tap + 0.3}]
-    for {set x 0.1} {$x < $rowend - 0.3} {set x [expr {$x + 0.5}]} { square mcon $x $tap 0.085 }
-    lappend wires [list vss $tapwidth -0.2 $tap metal1]
+    rect psd [expr {$rowstart - 0.3}] [expr {$tap - 0.4}] $rowend [expr {$tap + 0.4}]
+    rect psc [expr {$rowstart - 0.1}] [expr {$tap - 0.2}] [expr {$rowend - 0.2}] [expr {$tap + 0.2}]
+    rect locali [expr {$rowstart - 0.2}] [expr {$tap - 0.3}] [expr {$rowend - 0.1}] [expr {$tap + 0.3}]
+    for {set x [expr {$rowstart + 0.1}]} {$x < $rowend - 0.3} {set x [expr {$x + 0.5}]} { square mcon $x $tap 0.085 }
+    lappend wires [list vss $tapwidth [list $rowstart $rowend] $tap metal1]
 }
 
 # ------------------------------------------------------------------ array wiring
@@ -441,7 +518,7 @@ foreach unit $drawn {
     lassign $unit instance name slot
     lassign $slot c r
     lassign [lindex $device($name) 5] top bottom
-    set x [expr {$c * $pitch + 1.2}]
+    set x [expr {[column $c] + 1.2}]
     set y [dict get $channel $r $bottom]
     wire metal3 0.6 $x $y $x [expr {$rowbase($r) + 0.5}]
     via2 $x $y
@@ -449,16 +526,25 @@ foreach unit $drawn {
 }
 dict for {r nets} $channel {
     dict for {net y} $nets {
-        set x [lindex [lsort -real $stubs($r,$net)] 0]
-        lappend wires [list $net [trackwidth $net] [expr {$x - 0.2}] $y metal2]
+        lappend wires [list $net [trackwidth $net] $stubs($r,$net) $y metal2]
     }
+}
+
+foreach wire $wires {
+    lassign $wire net w xs y layer
+    set x [lindex $spine($net) 0]
+    if {$layer eq "metal1"} { via1 $x $y }
+    via2 $x $y
+    lappend reach($net) $y
+    set xs [lsort -real [concat $xs $x]]
+    wire $layer $w [expr {[lindex $xs 0] - 0.2}] $y [expr {[lindex $xs end] + 0.2}] $y
 }
 
 # top plates by a metal4 strap along each column to the bus of its side
 lassign [lindex [contacts [lindex $drawn 0 0] mimcapcontact] 0] x1 - x2
-set strap [expr {($x1 + $x2) / 2 - [lindex $drawn 0 2 0] * $pitch}]
+set strap [expr {($x1 + $x2) / 2 - [column [lindex $drawn 0 2 0]]}]
 for {set c 0} {$c < [llength $columns]} {incr c} {
-    set x [expr {$c * $pitch + $strap}]
+    set x [expr {[column $c] + $strap}]
     if {[lindex $columns $c] eq "p"} {
         wire metal4 $strapwidth $x [expr {$rowbase(0) + 1.0}] $x $pbus
     } else {
@@ -466,31 +552,11 @@ for {set c 0} {$c < [llength $columns]} {incr c} {
     }
 }
 
-# ------------------------------------------------------------------ spines
-set spines {}
-foreach wire $wires { set net [lindex $wire 0]; if {$net ni $spines} { lappend spines $net } }
-foreach net $ports { if {$net ni $spines} { lappend spines $net } }
-set x [expr {max($arrayend, $rowend) + 2.0}]
-foreach net $spines {
-    set w [expr {$net in {vdd vss} ? $powerwidth : $spinewidth}]
-    set x [expr {$x + $w / 2}]
-    set spine($net) [list $x $w]
-    set x [expr {$x + $w / 2 + $space(spine)}]
-}
-
-foreach wire $wires {
-    lassign $wire net w x1 y layer
-    set x [lindex $spine($net) 0]
-    if {$layer eq "metal1"} { via1 $x $y }
-    via2 $x $y
-    lappend reach($net) $y
-    wire $layer $w $x1 $y [expr {$x + 0.2}] $y
-}
-
-# buses of the two sides to their spines
+# buses of the two sides across the spine channel
 foreach {net y} [list n $nbus p $pbus] {
     set x [lindex $spine($net) 0]
-    wire metal4 $buswidth [expr {$strap - $strapwidth / 2}] $y $x $y
+    set ends [list [expr {[column 0] + $strap}] [expr {[column [expr {[llength $columns] - 1}]] + $strap}]]
+    wire metal4 $buswidth [lindex $ends 0] $y [lindex $ends 1] $y
     via3 $x $y
     lappend reach($net) $y
 }
