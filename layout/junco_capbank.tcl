@@ -374,8 +374,9 @@ foreach net $spines {
 set gapend [expr {$x - $space(spine) + $space(channel)}]
 set spines [lsearch -all -inline -not -exact $spines {}]
 
+# left edge of a column of units
 proc column {c} {
-    global pitch half gapstart gapend space
+    global pitch half gapend
     expr {$c < $half ? $c * $pitch : $gapend + ($c - $half) * $pitch}
 }
 
