@@ -39,10 +39,11 @@ set ports {p n code3 code2 code1 code0 vdd vss}
 
 # ------------------------------------------------------------------ floorplan
 # Columns hold the units of one top plate in the order p n n p p n n p, so
-# that both sides share the centre of the array. Each group sits on pairs
-# of slots mirrored through that centre: group 0 with a spare unit on the
-# innermost pair, the binary groups spread over the next pairs and the
-# fixed and grounded units outside them.
+# that both sides share the centre of the array, where the spine channel
+# splits it in two halves. Each group sits on pairs of slots mirrored
+# through that centre: group 0 with a spare unit on the innermost pair,
+# the binary groups spread over the next pairs and the fixed and grounded
+# units outside them.
 set columns {p n n p p n n p}
 proc units {top} {
     set result {}
@@ -360,9 +361,9 @@ set unitside [lindex $device([lindex $slot_unit($first) 0]) 1]
 set unitwidth  [expr {$unitside + 1.86}]
 set unitheight [expr {$unitside + 0.4}]
 set pitch [expr {$unitwidth + $space(column)}]
-set half [expr {[llength $columns] / 2}]
+set split [expr {[llength $columns] / 2}]
 
-set x [expr {$half * $pitch - $space(column) + $space(channel)}]
+set x [expr {$split * $pitch - $space(column) + $space(channel)}]
 set gapstart $x
 foreach net $spines {
     if {$net eq ""} { set x [expr {$x + $space(sides)}]; continue }
@@ -376,8 +377,8 @@ set spines [lsearch -all -inline -not -exact $spines {}]
 
 # left edge of a column of units
 proc column {c} {
-    global pitch half gapend
-    expr {$c < $half ? $c * $pitch : $gapend + ($c - $half) * $pitch}
+    global pitch split gapend
+    expr {$c < $split ? $c * $pitch : $gapend + ($c - $split) * $pitch}
 }
 
 # ------------------------------------------------------------------ switch row
