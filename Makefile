@@ -46,7 +46,7 @@ clean:
 # in an empty folder of its own and its GDS copied up to build/layout.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
-DRAWN := junco_ota
+DRAWN := junco_ota junco_replica
 
 .PHONY: layout layout-png $(DRAWN:%=layout-%)
 layout: $(DRAWN:%=layout-%)
