@@ -10,8 +10,9 @@ ven     en     0   {vdd}
 vauxen  auxen  0   {vdd}
 xf      vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd 0 junco
 
-* probe copies of the main tail (M3) and the auxiliary tail (M7)
-* The extracted cell has no device names to read, so each tail is copied
+* probe copies of the main tail (M3), the auxiliary tail (M7) and the
+* replica's tail copies
+* The extracted cells have no device names to read, so each tail is copied
 * here and set to the terminal voltages of its original in a second
 * operating point. The copies carry no current of the filter.
 vgmt    gmt    0   0
@@ -53,6 +54,21 @@ vsat_d sat_d 0 0
 xat_d  dat_d gat sat_d bat sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
+* replica tail copies: pair, CMFB and auxiliary reference tails, auxiliary injection
+vdrt    drt    0   0
+xrt     drt gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=72 nf=32
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdrc    drc    0   0
+xrc     drc gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.25 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdra    dra    0   0
+xra     dra gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=6.45 nf=3
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vdri    dri    0   0
+vsri    sri    0   0
+xri     dri gat sri bat sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set num_threads=1
 op
@@ -74,15 +90,11 @@ alter vsat_c dc = v(xf.xcore.xgm_c.xs)
 alter vdmt_d dc = v(xf.xcore.xgm_d.mid)
 alter vdat_d dc = v(xf.xcore.xgm_d.xa)
 alter vsat_d dc = v(xf.xcore.xgm_d.xs)
-
-* replica tail copies: pair, CMFB and auxiliary reference tails, auxiliary injection
-let replica = vector(4)
-let replica[0] = @m.xf.xcore.xreplica.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xreplica.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
-let replica[1] = @m.xf.xcore.xreplica.xmcmt.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xreplica.xmcmt.msky130_fd_pr__nfet_01v8[vdsat]
-let replica[2] = @m.xf.xcore.xreplica.xmauxt.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xcore.xreplica.xmauxt.msky130_fd_pr__nfet_01v8[vdsat]
-let replica[3] = abs(@m.xf.xcore.xreplica.xmauxi.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xf.xcore.xreplica.xmauxi.msky130_fd_pr__pfet_01v8[vdsat])
-let replica_cmt_id = @m.xf.xcore.xreplica.xmcmt.msky130_fd_pr__nfet_01v8[id]
-let replica_auxi_id = abs(@m.xf.xcore.xreplica.xmauxi.msky130_fd_pr__pfet_01v8[id])
+alter vdrt dc = v(xf.xcore.xreplica.tailsrc)
+alter vdrc dc = v(xf.xcore.xreplica.cmtaild)
+alter vdra dc = v(xf.xcore.xreplica.auxc)
+alter vdri dc = v(xf.xcore.xreplica.auxx)
+alter vsri dc = v(xf.xcore.xreplica.auxs)
 
 * probe copies at their originals' voltages
 op
@@ -98,20 +110,25 @@ let main[3] = @m.xmt_c.msky130_fd_pr__nfet_01v8[vds] - @m.xmt_c.msky130_fd_pr__n
 let aux[3] = abs(@m.xat_c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xat_c.msky130_fd_pr__pfet_01v8[vdsat])
 let main[4] = @m.xmt_d.msky130_fd_pr__nfet_01v8[vds] - @m.xmt_d.msky130_fd_pr__nfet_01v8[vdsat]
 let aux[4] = abs(@m.xat_d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xat_d.msky130_fd_pr__pfet_01v8[vdsat])
+let replica = vector(4)
+let replica[0] = @m.xrt.msky130_fd_pr__nfet_01v8[vds] - @m.xrt.msky130_fd_pr__nfet_01v8[vdsat]
+let replica[1] = @m.xrc.msky130_fd_pr__nfet_01v8[vds] - @m.xrc.msky130_fd_pr__nfet_01v8[vdsat]
+let replica[2] = @m.xra.msky130_fd_pr__nfet_01v8[vds] - @m.xra.msky130_fd_pr__nfet_01v8[vdsat]
+let replica[3] = abs(@m.xri.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xri.msky130_fd_pr__pfet_01v8[vdsat])
 
 * A loop that failed to start leaves every tail off with a wide margin, so
 * the figures are printed only when the weakest tail carries current.
 let current = vector(4)
 let current[0] = @m.xmt_in.msky130_fd_pr__nfet_01v8[id]
 let current[1] = abs(@m.xat_in.msky130_fd_pr__pfet_01v8[id])
-let current[2] = op1.replica_cmt_id
-let current[3] = op1.replica_auxi_id
+let current[2] = @m.xrc.msky130_fd_pr__nfet_01v8[id]
+let current[3] = abs(@m.xri.msky130_fd_pr__pfet_01v8[id])
 let current_min_ua = vecmin(current) * 1e6
 echo "tail_current_min_ua = $&current_min_ua"
 
 let margin_main = vecmin(main)
 let margin_aux = vecmin(aux)
-let margin_replica = vecmin(op1.replica)
+let margin_replica = vecmin(replica)
 let margin = margin_main
 if margin_aux < margin
   let margin = margin_aux
