@@ -138,8 +138,6 @@ proc loads {args} {
 # from the left; D:X is a dummy on the row's rail, one finger of X's width
 # for a transistor and a copy of X for a resistor
 set floor [list \
-    dividers {} {RSP RSN RCASC REM RCMT RAUXD} \
-    refs     {} {D:RREFP RXP RREFP RREFN RXN D:RREFP REDD REDO} \
     loada    {} [loads P0 N0 N1 P1] \
     loadb    {} [loads N2 P2 P3 N3] \
     loadc    {} [loads P4 N4 N5 P5] \
@@ -152,6 +150,8 @@ set floor [list \
     errorb   {} {D:MEA1 MEA2 MEA1 MEB2 MEB1 MEB1 MEB2 MEA1 MEA2 D:MEA1} \
     tails    {} [centroid META METB 2] \
     stacks   {} [centroid METAS METBS 2] \
+    refs     {} {D:RREFP RXP RREFP RREFN RXN D:RREFP REDD REDO} \
+    dividers {} {RSP RSN RCASC REM RCMT RAUXD} \
     cascode  {} [concat [centroid MECT MECM 2] MEMF MEMS MKICK MPDT] \
     nmisc    {} {MREFN MSINK MCMS MCMF MCM1 MCM2 MCMT MAUXF MAUXB MINVN} \
     mirror   vdd [centroid MEMD MEMO 2] \
@@ -159,7 +159,7 @@ set floor [list \
     load     vdd {MLOAD MFF} \
     aux      auxx [lrepeat [units MAUXP] MAUXP] \
 ]
-set caps {CCMP CCMN CCMD CEM CAUXD}
+set caps {CCMP CCMN CAUXD CEM CCMD}
 
 # ------------------------------------------------------------------ rules
 # spaces and widths in um; tracks of nets not listed are 0.3 wide
