@@ -13,6 +13,9 @@ units microns
 # MR1, MR2, MTAIL, MAUXP and the resistor units keep the finger widths,
 # lengths and orientation of their originals in junco_ota, because the
 # kit shifts a corner's threshold by the width of each finger.
+# MAUXS is two one-finger units, because the generator puts the gate
+# contacts of a multi-finger device shorter than 0.26 um alternately at
+# the top and the bottom, and every gate is strapped at the top.
 #          kind    W      L      nf   units  nets
 set table {
     MR1    nfet    360    1.5    24   24     {outn refp source}
