@@ -61,7 +61,7 @@ clean:
 # in an empty folder of its own and its GDS copied up to build/layout.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
-DRAWN := junco_ota junco_bias $(BANKS)
+DRAWN := junco_ota junco_replica junco_bias $(BANKS)
 
 # the banks share one script, which reads the cell's name from CELL
 script = $(if $(filter $(BANKS),$*),junco_capbank,$*)
