@@ -4,13 +4,15 @@
 
 # ------------------------------------------------------------------ sizes
 # Unit sides and fixed units set by AC runs of the whole filter at tt, ss
-# and ff, so that the tt code sits near 6 and every step stays under 4 %.
+# and ff with every cell extracted, so that the tt code sits near 6, the
+# errors at ss (code 0) and ff (code 15) are equal and every step stays
+# under 4 %.
 # Bank 1 loads node 1, bank 2 node 2 and bank 3 the output.
 #   cell             side    nfix  ngnd  wsw  wpad
 set banks {
-    junco_capbank1   11.05   7     0     3    6
-    junco_capbank2   15.40   8     0     6    6
-    junco_capbank3   11.07   5     1     3    6
+    junco_capbank1   10.84   7     0     3    6
+    junco_capbank2   15.11   8     0     6    6
+    junco_capbank3   10.86   5     1     3    6
 }
 
 # ------------------------------------------------------------------ arguments
