@@ -540,6 +540,23 @@ the README gives the present figures with their run.
    after the three attempts of 3.20, so N at ff with vcm at 1.26 V and at
    sf stays outside 4 % on the extracted cell (``signoff sim`` of the
    replica_loop bench with a configuration that adds sf and fs).
+   With the replica drawn, its tail and pair are extracted finger by
+   finger like the main cell's, and N reads 1.992, 2.019 and 1.990 at tt,
+   ss and ff, 1.976 and 2.039 at ff with vcm at 1.14 and 1.26 V, 1.999 at
+   sf and 1.992 at fs (``signoff sim`` of the replica_loop bench on commit
+   4324533, and the crossing records), which meets 4 % everywhere.
+3.22 Second crossing of the G_M1*R loop at the upper vcm limit
+   At ff with vcm at 1.26 V the replica_loop bench reads -217 deg, on the
+   schematic as well as extracted. The loop gain falls through -180 deg at
+   2.85 MHz with 20.9 dB of gain margin, its phase then passes -360 deg and
+   a resonance of the error amplifier's mirror path (3.18) lifts it above
+   0 dB again at 12.3 MHz with the phase at -397 deg, where the feedback is
+   in phase. The margin reads negative because it is taken at the last
+   unity crossing of the unwrapped phase. The Nyquist count is zero, and
+   the wake and start-up at that condition settle in 1.59 and 1.62 us
+   (``signoff sim signoff/junco.toml startup wake --corner ff --at
+   vcm=1.26``), so the loop is stable there. No row judges the margin away
+   from the nominal vcm.
 
 4. Wake-up
 ==========
@@ -909,6 +926,64 @@ below with the attempts made on it, in order. The figures are from
    No ideal source may stand between the IP's blocks, so the bench keeps
    its real neighbours, and both rows stay on the pending list until
    those three cells are drawn.
+7.11 Multi-finger switches with gate contacts on both ends
+   The first drawings of junco_bias's MSWS (W = 20, L = 0.15, nf = 2), of
+   the replica's MAUXS (nf = 2, L = 0.15) and of the banks' switches shorted
+   their gates to a rail or split their gate fingers in extraction. Below
+   L = 0.26 um the PDK's generator puts the gate contacts of alternate
+   fingers at the bottom whatever the contact settings, and the straps and
+   down-wires ran into them. MSWS and MAUXS are now two one-finger units of
+   the same total width (LVS merges them), and each bank switch has both
+   rows of gate pads strapped on metal1 and joined beside the device, with
+   its sources and drains leaving on metal2.
+
+7.12 MIM capacitors larger than the generator draws
+   The replica's two 100 um x 100 um capacitors exceed the generator's
+   30 um side, so each is a 4 x 4 array of 25 um units, which LVS compares
+   by total area. The generator joins array units along columns only, and
+   its metal4 joints stood 0.6 um out of the array where a route touched
+   them, which shorted the feed node to vss. Columns are now joined by
+   metal3 fill under the bottom plates and a metal4 bar under the array.
+
+7.13 Latch-up distance of narrow rows
+   A row of the replica's 15 um fingers took its substrate tap from the
+   next row, which was narrower, and 23 LU.2 errors followed. A row that
+   shares the tap of its neighbour now gets that tap extended to its own
+   width. The bias cell's nfet row has a second tap for the same reason.
+
+7.14 Metal spacing in the bank switch row
+   A one-finger switch has its two diffusion strips 0.44 um apart, and the
+   first bank layout had 78 met1.2 and 32 met2.2 errors in Magic's rules
+   per bank. The vias on tall strips are now staggered by 0.25 um, the
+   metal2 down-wires are 0.2 um wide and the gate link sits 0.55 um out.
+
+7.15 Extracted banks lowered the cutoff
+   With the banks drawn, the cutoff at ss read 7.86 % low (code 0,
+   9.21 MHz), because the off units' bottom plates follow the nodes and
+   carry their own plate and wire capacitance. Magic also counted the full
+   metal4 contact over the metal3 plate (108 fF from p to n in bank 1), and
+   tracks 0.3 um apart coupled the p and n inner nets. A 2 um contact
+   strip under the column strap, tracks 0.8 um apart, p and n tracks kept
+   apart, holds tied on the spot and the spines in a channel between the
+   array halves brought ss to 4.72 % (banks and junco_ota extracted). With
+   the replica drawn too, ss read 4.13 % and ff 0.01 %, so the unit sides
+   were scaled by 0.981 (10.84, 15.11 and 10.86 um), which reads 0.45, 2.30
+   and 2.50 % at tt, ss and ff with steps of 3.25 % at most (``signoff sim
+   signoff/junco.toml cutoff --corner tt,ss,ff``, every cell extracted).
+
+7.16 Zero-unit devices of the bank netlist
+   Banks 1 and 2 have no units to vss, and the schematic writes that pair
+   with m = 0, which signoff refuses and the layout has nothing to draw
+   for. The bank generator leaves devices with no units out.
+
+7.17 Replica common-mode loop slower when extracted
+   The replica's own CMFB loop reads 53.4, 52.0 and 78.8 deg at tt, ss
+   and ff extracted, against 63.9, 61.6 and 83.7 deg on the schematic.
+   Removing the extracted capacitance of one net at a time in a copy of the
+   cmfb_loop deck spread the loss over many nets (sense, cmdrain, cmtail,
+   cmtaild, tail, vbn), 1 to 3 deg each, and moving the divider and V_ref
+   rows next to the CMFB rows recovered 1.6 deg. The loop keeps 7 deg above
+   the specification's 45 deg.
 
 8. Behavioural model
 ====================

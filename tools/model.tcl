@@ -10,9 +10,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 # The input cell sees the sum of both tones, 0.2 V at 200 mVpp each, and the
 # fit spans exactly that. The auxiliary pair leaves gm3 and gm5 of opposite
 # sign and similar weight there, so gm7 is needed to hold the shape. The
-# sweep reaches 0.6 V and takes its own, wider fit.
+# sweep fits each amplitude over its own swing.
 set fit(agreement) {range 0.2 orders {1 3 5 7}}
-set fit(sweep)     {range 0.6 orders {1 3 5 7 9}}
 set fit(blocker)   {range 0.2 orders {1 3 5 7}}
 set sweepPeaks     {0.025 0.05 0.075 0.1 0.15 0.2 0.25 0.3}
 set inputPoints    {-0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2}
@@ -399,16 +398,27 @@ proc agreement {} {
     figure im3_error_db [expr {abs($model - $transistor)}]
 }
 
+# Each amplitude takes the odd terms fitted over its own input swing, as
+# the agreement bench does at 200 mVpp, from one DC sweep that covers all.
 proc sweep {} {
     global fit sweepPeaks
-    set parameters [fit_cell [dict get $fit(sweep) range] [dict get $fit(sweep) orders]]
-    print_fit $parameters
+    set orders [dict get $fit(agreement) orders]
+    set widest [expr {2 * [lindex $sweepPeaks end]}]
+    set parameters [fit_cell $widest $orders]
+    set run [table fit_dc.txt]
     lassign [transistor_im3 0.1] code transistor
     figure code $code
     figure im3_transistor_200_dbc $transistor
     foreach peak $sweepPeaks {
+        set range [expr {2 * $peak}]
+        set terms [measure::odd_fit [measure::scale $run] [measure::column $run idiff] $range $orders]
+        foreach k $orders g $terms {
+            dict set parameters gm$k $g
+        }
+        set name [format %03d [expr {round(2000 * $peak)}]]
+        figure gm3_${name}_ma_v3 [expr {1e3 * [dict get $parameters gm3]}]
         lassign [model_im3 $parameters $peak $code] - model
-        figure im3_model_[format %03d [expr {round(2000 * $peak)}]]_dbc $model
+        figure im3_model_${name}_dbc $model
     }
 }
 

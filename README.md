@@ -116,8 +116,9 @@ window of the transconductor at ss.
 
 ## 4. Use
 
-The project needs ngspice 45, xschem with the SKY130 PDK under `PDK_ROOT`, Magic, Netgen
-and KLayout, tclsh with tcllib, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run`
+The project needs ngspice 45, xschem with the SKY130 PDK under `PDK_ROOT`, Magic, Netgen,
+KLayout, OpenVAF, tclsh with tcllib, GNU make, and `signoff`, the project's sign-off command.
+The plot target also needs Python's venv module and matplotlib from PyPI. Only a `signoff run`
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list in signoff/pending.
 
@@ -126,10 +127,14 @@ item is on the pending list in signoff/pending.
 | `make` | Netlists the xschem cells into build/ and runs the function testbench at tt |
 | `make test` | Netlists, runs the measurement tests, and runs `signoff run` on every configuration in signoff/ |
 | `make records` | Recorded runs outside CI (code 15 wake, half amplitude, planted leakage, vcm limits) |
-| `make layout` | Draws every drawn cell with Magic, each in build/layout/CELL, its GDS copied to build/layout |
-| `make layout-png` | Writes doc/junco_ota_layout.png from the built GDS with KLayout |
+| `make layout` | Draws every leaf cell with Magic, each in build/layout/CELL, its GDS copied to build/layout |
+| `make model` | Compiles the Verilog-A transconductor with OpenVAF into build/model/junco_gm.osdi |
+| `make sweep` | IM3 of the model filter against tone amplitude at tt, ss and ff, with the transistor figure at 200 mVpp |
+| `make blocker` | Out-of-band blocker IM3 (20 and 35 MHz, product at 5 MHz) on the model at tt, ss and ff, and on the transistors at tt |
+| `make plots` | Runs the sweep, the response and the wake-up, and writes the datasheet's plots in doc/plots (matplotlib in build/venv) |
+| `make layout-png` | Writes the layout plots in doc/plots from the built GDS with KLayout |
 | `make mismatch` | 100-sample distribution of the cell's auxiliary gain at tt and ff, on the schematic |
-| `make crossings` | Each block's shortest bench at the corner crossings, on the extracted cell |
+| `make crossings` | Each block's shortest bench at the corner crossings, every cell extracted |
 
 `.ci/run` installs what is missing, calls `make test` and prints signoff/pending.
 
@@ -137,11 +142,12 @@ item is on the pending list in signoff/pending.
 
 | Path | Contents |
 |---|---|
-| xschem/ | Leaf cells: junco_ota, junco_replica, junco_bias, junco_capbank |
-| layout/junco_ota.tcl | Magic script that draws junco_ota with the PDK's device generators |
+| xschem/ | Leaf cells: junco_ota, junco_replica, junco_bias, junco_capbank (drawn as junco_capbank1 to 3) |
+| layout/ | Magic scripts that draw each leaf cell with the PDK's device generators |
 | netlist/junco.spice | Top level: junco_core with its loops broken out, and junco |
-| benches/ | ngspice testbenches, one per row group, with shared fixtures in benches/lib |
-| tools/ | Tcl measurements read by the benches' post scripts |
+| model/junco_gm.va | Verilog-A transconductor |
+| benches/ | ngspice testbenches, one per row group, with shared fixtures in benches/lib and recorded runs in benches/records |
+| tools/ | Tcl measurements read by the benches' post scripts, the model bench (model.tcl), the bank netlister (capbank.tcl) and the plot scripts |
 | tests/ | Known-answer tests of the measurements, and the planted faults |
-| signoff/ | Sign-off configurations of the filter and of the drawn cell, the locked limits and the pending list |
-| doc/ | Design review record, failure log, layout plot, and the records of the attempts at rows out of reach (doc/attempts) |
+| signoff/ | Sign-off configurations of the filter and of the drawn cells, the locked limits and the pending list |
+| doc/ | Datasheet, design review record, failure log, plots, and the records of the attempts at rows out of reach (doc/attempts) |
