@@ -323,3 +323,87 @@ figure of each row from that run on a clone of commit ed64cdd.
    * - crossing_tail_headroom
      - at least 0.05 V
      - 0.104 V (replica tail, ff, 85 C, 1.62 V)
+
+With every leaf cell drawn and the replica trimmed (commit @@TRIM@@), the
+replica_loop bench at the crossings reads N from 1.943 (ff, 85 C, 1.62 V
+and ss transistors with low R and C) to 2.069 (ff transistors with high R
+and C), which meets 1.92 to 2.08 (``signoff sim
+benches/records/crossings.toml replica_loop --samples 0``).
+
+6. Review of the model and the drawn cells
+==========================================
+
+The Verilog-A model, the layouts of the replica, the bias and the banks,
+and the split of the bank into three drawn cells were reviewed in the same
+way. Each finding has its failing case and the run that covers it. CI
+figures are from the sign-off run named in the datasheet, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, and result
+   * - M1
+     - A static model of the cell misses the filter's IM3 at ss by 3.8 dB,
+       because the five cells share one tail line that carries their
+       even-order products
+     - high
+     - Tail pin in the model, with its gate capacitance, charge and effect
+       on gm1 taken from one cell; the model filter keeps the real replica
+       and bias (failure log, section 8.2)
+     - model_agreement (CI), at most 2.1 dB at every corner
+   * - M2
+     - The agreement depends on the fit range: 3.48 dB at tt over 0.3 V
+     - medium
+     - The fit spans the input cell's two-tone peak, and the sweep fits
+       each amplitude over its own swing
+     - model_agreement (CI); ``make sweep``, model and transistors within
+       2.0 dB at 200 mVpp
+   * - M3
+     - The model's out-of-band blocker IM3 is 9.8 dB better than the
+       transistors at tt
+     - medium
+     - Not fixed: the model has no frequency dependence of its
+       nonlinearity, so its blocker figures stand as model estimates and
+       the datasheet quotes the transistor run beside them
+     - ``make blocker``, transistor run at tt
+   * - M4
+     - One schematic with three sets of sizes could draw a bank that does
+       not match its own netlist
+     - medium
+     - tools/capbank.tcl writes each bank's netlist from one table, and
+       the layout script reads the same netlist
+     - lvs of junco_capbank1 to 3 (CI); the bank fault still moves
+       tuning_step through the extraction's port order (CI)
+   * - M5
+     - Drawn banks add plate and wire capacitance, and the cutoff at ss
+       read 7.86 % low
+     - high
+     - Contacts, tracks and spines re-drawn, then every unit side scaled
+       by 0.981 with all cells extracted (failure log, section 7.15)
+     - cutoff_error and tuning_step (CI)
+   * - M6
+     - The replica drawn with wide devices would shift N against the main
+       cell's narrow fingers at the corners
+     - high
+     - Replica pair and tail drawn with the main cell's finger widths
+     - replica_n, replica_n_vcm and replica_n_mismatch (CI); crossings
+       above
+   * - M7
+     - The G_M1*R loop reads -217 deg at ff with vcm at 1.26 V
+     - low
+     - A second unity crossing at 12.3 MHz with the feedback in phase;
+       the Nyquist count is zero and the transients settle (failure log,
+       section 3.22)
+     - ``signoff sim signoff/junco.toml startup wake --corner ff --at
+       vcm=1.26``, 1.62 and 1.59 us
+   * - M8
+     - A circuit fault must move a figure of the model
+     - medium
+     - The auxiliary tail drawn at half width in both views, so LVS passes
+     - fault aux_tail_halved (CI), aux_im3_gain 3.8 to 4.8 dB
+
