@@ -324,7 +324,7 @@ figure of each row from that run on a clone of commit ed64cdd.
      - at least 0.05 V
      - 0.104 V (replica tail, ff, 85 C, 1.62 V)
 
-With every leaf cell drawn and the replica trimmed (commit @@TRIM@@), the
+With every leaf cell drawn and the replica trimmed (commit 17c1476), the
 replica_loop bench at the crossings reads N from 1.943 (ff, 85 C, 1.62 V
 and ss transistors with low R and C) to 2.069 (ff transistors with high R
 and C), which meets 1.92 to 2.08 (``signoff sim
@@ -336,7 +336,8 @@ benches/records/crossings.toml replica_loop --samples 0``).
 The Verilog-A model, the layouts of the replica, the bias and the banks,
 and the split of the bank into three drawn cells were reviewed in the same
 way. Each finding has its failing case and the run that covers it. CI
-figures are from the sign-off run named in the datasheet, section 4.
+figures are from the sign-off run of commit 17c1476 named in the
+datasheet, section 4.
 
 .. list-table::
    :header-rows: 1
@@ -355,14 +356,15 @@ figures are from the sign-off run named in the datasheet, section 4.
      - Tail pin in the model, with its gate capacitance, charge and effect
        on gm1 taken from one cell; the model filter keeps the real replica
        and bias (failure log, section 8.2)
-     - model_agreement (CI), at most 2.1 dB at every corner
+     - model_agreement (CI), 2.01, 1.02 and 2.64 dB at tt, ss and ff
+       (sign-off run of commit 17c1476)
    * - M2
      - The agreement depends on the fit range: 3.48 dB at tt over 0.3 V
      - medium
      - The fit spans the input cell's two-tone peak, and the sweep fits
        each amplitude over its own swing
-     - model_agreement (CI); ``make sweep``, model and transistors within
-       2.0 dB at 200 mVpp
+     - model_agreement (CI); ``make sweep`` on commit be0517f, model and
+       transistors within 2.0 dB at 200 mVpp
    * - M3
      - The model's out-of-band blocker IM3 is 9.8 dB better than the
        transistors at tt

@@ -558,6 +558,14 @@ the README gives the present figures with their run.
    vcm=1.26``), so the loop is stable there. No row judges the margin away
    from the nominal vcm.
 
+3.23 Replica trim in the wrong direction
+   With every cell drawn the 20-sample band of N read 1.916 to 2.063 at tt
+   (sign-off run of commit 5efb78f), with N at 1.992, so the taps were to
+   be moved to raise N by 0.5 %. The V_ref legs RXP and RXN were shortened
+   from 33.68 to 33.31 um, which lowered N instead, to 1.982, and the band
+   to 1.907 to 2.054 (sign-off run of commit 17c1476). They were then
+   lengthened to 34.10 um.
+
 4. Wake-up
 ==========
 
@@ -761,7 +769,9 @@ below with the attempts made on it, in order. The figures are from
        was not taken. Out of reach (2.4); with the twice-scale replica
        the sign-off run of commit ed64cdd reads 6.76 % low and 7.34 %
        high. Each attempt has a record, "Cutoff at the temperature
-       crossings: attempt 1" to "attempt 3".
+       crossings: attempt 1" to "attempt 3". With every cell drawn and
+       the banks re-centred (7.15), the sign-off run of commit 17c1476
+       reads 7.52 % low and 7.45 % high.
 
    * - model_agreement
      - 5.6 dB at tt, model -71.1 dBc against -65.5 dBc

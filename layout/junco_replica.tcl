@@ -51,10 +51,10 @@ set table {
     RCMT   res     0.69   16.8   1    1      {cmtaild cmtail}
     MREFP  pfet    8      2      1    1      {ecasc vbp vdd}
     RCASC  snake   0.69   44     2    1      {ecasc cmpp}
-    RXP    res     5.73   33.31  1    1      {cmpp refp}
+    RXP    res     5.73   34.10  1    1      {cmpp refp}
     RREFP  res     5.73   40     1    1      {refp vcm}
     RREFN  res     5.73   40     1    1      {vcm refn}
-    RXN    res     5.73   33.31  1    1      {refn cmpn}
+    RXN    res     5.73   34.10  1    1      {refn cmpn}
     MREFN  nfet    4      2      1    1      {cmpn vbn vss}
     MEA1   nfet    100    8      8    4      {edrt outp etaila}
     MEA2   nfet    100    8      8    4      {edrm outn etaila}

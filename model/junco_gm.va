@@ -12,7 +12,6 @@ module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
     parameter real gm3  = 0.0;
     parameter real gm5  = 0.0;
     parameter real gm7  = 0.0;
-    parameter real gm9  = 0.0;
 
     // tail line: gate capacitance, charge drawn by the tail node's
     // even-order swing, and the relative change of gm1 with the line
@@ -41,7 +40,6 @@ module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
         I(outn, outp) <+ gm3 * pow(vid, 3);
         I(outn, outp) <+ gm5 * pow(vid, 5);
         I(outn, outp) <+ gm7 * pow(vid, 7);
-        I(outn, outp) <+ gm9 * pow(vid, 9);
         I(outn, outp) <+ ktail * (V(vtail, vss) - vtail0) * gm1 * vid;
 
         // output conductance

@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------
 # model.tcl  Verilog-A filter fitted to the cell at one corner
 # ------------------------------------------------------------------
-# Runs as a signoff command bench: tclsh tools/model.tcl MODE, where MODE is
-# agreement, sweep, blocker or blocker_transistor.
-
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # ------------------------------------------------------------------ settings

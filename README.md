@@ -27,72 +27,34 @@ enable-gated bias mirror runs from a 10 uA reference current.
 
 ## 2. Results
 
-The tables below give every row of the specification and of the project's own. In every
-whole-filter figure junco_ota is the drawn cell, extracted by Magic with its wire
-capacitance (no estimated wire loads); the replica, the bias and the capacitor banks are
-schematic, with junction areas and estimated wire loads, as they are not drawn yet. The
-corners are tt at 1.80 V and 27 C, ss at 1.62 V and -20 C with high resistors and
-capacitors, and ff at 1.98 V and 85 C with low resistors and capacitors. The figures come
-from `signoff run signoff/junco.toml` on a clone of commit ed64cdd; the verdict of that run
-was SIGNOFF OPEN, with the model row, N at the upper vcm limit and the two crossing rows
-marked out of reach open (signoff/pending).
+The datasheet, doc/datasheet.rst, gives every figure of the specification and of the
+project's own rows at tt, ss and ff, with its limit, its source (model, schematic or
+extracted) and the run that made it, together with the code-to-cutoff table, the typical
+curves, the layout and the open items. Every leaf cell is drawn and extracted, and every
+whole-filter figure is taken on the extracted cells. The table below gives the worst
+corner of each binding row from that sign-off run (commit 17c1476).
 
-| Row | Limit | tt | ss | ff | Netlist |
-|---|---|---|---|---|---|
-| function_tt, function: 1 MHz over 30 MHz gain from enable (dB) | at least 20 | 30.2 | 30.8 | 29.8 | junco_ota extracted |
-| cutoff_error, after the code is chosen (%) | at most 5 | 0.90 (code 6) | 1.68 (code 0) | 2.08 (code 15) | junco_ota extracted |
-| tuning_step, largest adjacent step (%) | at most 4 | 3.43 | 3.47 | 3.34 | junco_ota extracted |
-| im3, two tones of 200 mVpp at 4.0 and 4.4 MHz (dBc) | at most -46 (stretch -55) | -65.5 | -56.3 | -66.6 | junco_ota extracted |
-| noise, input-referred, 10 kHz to 10 MHz (uVrms) | at most 200 | 133 | 131 | 136 | junco_ota extracted |
-| wake, 1 % envelope settling from enable (us) | at most 2 (stretch 0.5) | 1.58 | 1.80 | 1.56 | junco_ota extracted |
-| powerdown_current, vdd + ibias + vcm (uA) | at most 5 at ff | | | 0.318 | junco_ota extracted |
-| power (mW) | at most 7 at tt | 3.45 | | | junco_ota extracted |
-| cmfb_phase_margin, worst node or replica loop (deg) | at least 45 | 59.0 | 58.5 | 60.8 | junco_ota extracted |
-| replica_phase_margin (deg) | at least 45 | 68.0 | 67.1 | 78.6 | junco_ota extracted |
-| bias_startup, from enable and a supply ramp (us) | at most 2 | 1.52 | 1.82 | 1.41 | junco_ota extracted |
-| model_agreement (dB) | at most 3 | | | | not built (pending) |
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| function: 1 MHz over 30 MHz gain from enable | at least 20 dB | 29.8 dB | ff |
+| cutoff_error, after the code is chosen | at most 5 % | 2.43 % (code 15) | ff |
+| tuning_step | at most 4 % | 3.25 % | ss |
+| im3, two tones of 200 mVpp at 4.0 and 4.4 MHz | at most -46 dBc (stretch -55) | -60.8 dBc | ss |
+| noise, input-referred, 10 kHz to 10 MHz | at most 200 uVrms | 136 uVrms | ff |
+| aux_im3_gain, one transconductor | at least 6 dB | 14.5 dB | ss |
+| aux_im3_gain_mismatch, 20 fixed-seed samples | at least 6 dB | 11.4 dB (lowest sample) | tt |
+| wake, 1 % envelope settling from enable | at most 2 us (stretch 0.5) | 1.84 us | ss |
+| powerdown_current | at most 5 uA at ff | 0.318 uA | ff |
+| power | at most 7 mW at tt | 3.41 mW | tt |
+| cmfb_phase_margin | at least 45 deg | 52.0 deg | ss |
+| replica_phase_margin | at least 45 deg | 64.2 deg | ss |
+| bias_startup | at most 2 us | 1.86 us | ss |
+| model_agreement, Verilog-A filter against the transistors | at most 3 dB | 2.64 dB | ff |
 
-The stretch IM3 row is met at every corner, at ss by 1.3 dB, and the stretch wake-up row is
-missed by 1.06 to 1.30 us: the replica at twice the main cell takes the bias chain about
-1.5 us to settle. The power-down figure is 0.315 uA from vdd, 0.003 uA from vcm and
-0.00001 uA from ibias.
-
-The cell rows judge one transconductor, IM3 with its auxiliary tail off minus IM3 with it
-on. The schematic column comes from `signoff sim signoff/junco.toml cell_im3 --corner
-tt,ss,ff --schematic` on the same commit, the extracted column from the sign-off run above.
-signoff/junco_ota.toml, the configuration of the drawn cell, reads the same extracted
-figures and passes DRC, LVS and extraction, but holds its two rows open until the cells
-around junco_ota in the bench are drawn too.
-
-| Row | Limit | Schematic tt | ss | ff | Extracted tt | ss | ff |
-|---|---|---|---|---|---|---|---|
-| aux_im3_gain (dB) | at least 6 | 13.6 | 12.7 | 13.8 | 14.9 | 11.2 | 17.6 |
-| aux_im3_gain_mismatch, lowest of 20 fixed-seed samples (dB) | at least 6 | 11.8 | 11.0 | 12.3 | 11.3 | | |
-
-The plain cell (auxiliary tail off) reads -47.2, -43.7 and -50.8 dBc at tt, ss and ff on
-the extracted cell, and -62.0, -54.9 and -68.4 dBc with it on. The mismatch row is judged
-at tt; the schematic run made the 20 samples at ss and ff as well.
-
-Rows of the project's own, from the same sign-off run:
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| mirror_loop_margin, the replica error amplifier's own loop (deg) | at least 45 | 60.2 | 59.7 | 62.2 |
-| follower_loop_margin, the auxiliary mirror's follower on vaux (deg) | at least 45 | 61.7 | 59.4 | 101.4 |
-| cm_step_overshoot, node common mode, codes 0 and 15 (%) | at most 20 | 10.0 | 10.7 | 12.6 |
-| cm_step_settling, to 2 % (ns) | at most 500 | 242 | 222 | 313 |
-| tail_headroom, smallest VDS - VDSAT of every tail (V) | at least 0.05 | 0.165 | 0.158 | 0.109 |
-| replica_n, G_M1*R of a main cell | 1.92 to 2.08 | 2.001 | 1.972 | 2.032 |
-| replica_n_vcm, at ff with vcm at 1.14 and 1.26 V | 1.92 to 2.08 | | | 2.017 and 2.081 (missed, pending) |
-| replica_n_mismatch, mean +/- 3 sigma of 20 samples | 1.92 to 2.08 | 1.937 to 2.068 | | |
-| crossing_cutoff_ss_hot, ss at 85 C (%) | at most 5 | | 6.76 (code 0, out of reach) | |
-| crossing_cutoff_ff_cold, ff at -20 C and 1.62 V (%) | at most 5 | | | 7.34 (code 15, out of reach) |
-
-The two crossing rows are unmet after three recorded attempts: the cutoff at code 0
-spans 9.32 to 16.05 MHz over the two crossings, a ratio of 1.72, and a 4-bit binary bank
-whose steps stay under 4 % cannot cover it (JUNCO design failure log, section 2.4). Each block's
-shortest bench at the other corner crossings is recorded by `make crossings` (JUNCO design
-review record, section 5).
+The stretch IM3 row is met at every corner and the stretch wake-up row is missed. The two
+rows at the temperature crossings (crossing_cutoff_ss_hot and crossing_cutoff_ff_cold) are
+unmet and out of reach after three recorded attempts, with 7.52 % and 7.45 %. The open
+items are listed in the datasheet, section 10, and in signoff/pending.
 
 ## 3. Ports
 
@@ -102,7 +64,7 @@ The IP has the following ports, in the order of the `junco` subcircuit.
 |---|---|---|
 | vinp, vinn | input | Differential input from a 200 ohm differential source, common mode at vcm |
 | voutp, voutn | output | Differential output, loaded by the ADC with 2 pF from each side to vss |
-| vcm | input | Common-mode reference, 1.20 V +/- 5 % (1.14 V to 1.26 V), held while vdd is up, also in power-down; load 12.6 uA enabled (tt) and 0.003 uA in power-down (ff) |
+| vcm | input | Common-mode reference, 1.20 V +/- 5 % (1.14 V to 1.26 V), held while vdd is up, also in power-down; load 12.6 uA enabled (tt) and 0.004 uA in power-down (ff), from the sign-off run of commit 17c1476 |
 | ibias | input | 10 uA sunk by the IP from the chip's PMOS reference |
 | en | input | Enable, active high, 1.8 V CMOS |
 | auxen | input | Auxiliary pairs on when high; held high in use, low only for the comparison test |
