@@ -564,7 +564,10 @@ the README gives the present figures with their run.
    be moved to raise N by 0.5 %. The V_ref legs RXP and RXN were shortened
    from 33.68 to 33.31 um, which lowered N instead, to 1.982, and the band
    to 1.907 to 2.054 (sign-off run of commit 17c1476). They were then
-   lengthened to 34.10 um.
+   lengthened to 34.10 um, and N reads 2.002 at tt with the band at 1.926
+   to 2.074 (``signoff sim signoff/junco.toml replica_loop --corner tt`` on
+   commit 4bb5e0a). At the crossing of ff transistors with high R and C, N
+   then reads 2.088, which stays listed.
 
 4. Wake-up
 ==========
