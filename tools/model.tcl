@@ -8,8 +8,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 # fit spans exactly that. The auxiliary pair leaves gm3 and gm5 of opposite
 # sign and similar weight there, so gm7 is needed to hold the shape. The
 # sweep fits each amplitude over its own swing.
-set fit(agreement) {range 0.2 orders {1 3 5 7}}
-set fit(blocker)   {range 0.2 orders {1 3 5 7}}
+set fitRange       0.2
+set fitOrders      {1 3 5 7}
 set sweepPeaks     {0.025 0.05 0.075 0.1 0.15 0.2 0.25 0.3}
 set inputPoints    {-0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2}
 set window         2.5e-6
@@ -372,10 +372,15 @@ proc transistor_im3 {peak} {
     return [list [echoed $output code] [im3_of $name.txt]]
 }
 
-proc model_im3 {parameters peak code} {
+proc model_filter {parameters} {
     global folder
     set path [file join $folder model_filter.spice]
     write_text $path [model_netlist $parameters]
+    return $path
+}
+
+proc model_im3 {parameters peak code} {
+    set path [model_filter $parameters]
     set codeText [expr {$code eq "" ? "" : [code_control $code]}]
     set name im3_model_[format %03d [expr {round(2000 * $peak)}]]
     set output [run_deck $name [im3_deck "JUNCO im3, model filter" $path $codeText $peak $name.txt]]
@@ -384,8 +389,8 @@ proc model_im3 {parameters peak code} {
 
 # ------------------------------------------------------------------ modes
 proc agreement {} {
-    global fit
-    set parameters [fit_cell [dict get $fit(agreement) range] [dict get $fit(agreement) orders]]
+    global fitRange fitOrders
+    set parameters [fit_cell $fitRange $fitOrders]
     print_fit $parameters
     lassign [transistor_im3 0.1] code transistor
     lassign [model_im3 $parameters 0.1 $code] - model
@@ -398,8 +403,8 @@ proc agreement {} {
 # Each amplitude takes the odd terms fitted over its own input swing, as
 # the agreement bench does at 200 mVpp, from one DC sweep that covers all.
 proc sweep {} {
-    global fit sweepPeaks
-    set orders [dict get $fit(agreement) orders]
+    global fitOrders sweepPeaks
+    set orders $fitOrders
     set widest [expr {2 * [lindex $sweepPeaks end]}]
     set parameters [fit_cell $widest $orders]
     set run [table fit_dc.txt]
@@ -420,12 +425,10 @@ proc sweep {} {
 }
 
 proc blocker {} {
-    global fit folder
-    set parameters [fit_cell [dict get $fit(blocker) range] [dict get $fit(blocker) orders]]
+    global fitRange fitOrders
+    set parameters [fit_cell $fitRange $fitOrders]
     print_fit $parameters
-    set path [file join $folder model_filter.spice]
-    write_text $path [model_netlist $parameters]
-    lassign [blocker_run blocker_model $path ""] code gain im3
+    lassign [blocker_run blocker_model [model_filter $parameters] ""] code gain im3
     figure code $code
     figure gain_5mhz_db [measure::db $gain]
     figure blocker_model_dbc $im3
