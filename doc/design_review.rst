@@ -357,7 +357,7 @@ datasheet, section 4.
        on gm1 taken from one cell; the model filter keeps the real replica
        and bias (failure log, section 8.2)
      - model_agreement (CI), 2.01, 1.02 and 2.64 dB at tt, ss and ff
-       (sign-off run of commit 17c1476); 4.67 dB at ff after the replica
+       (sign-off run of commit 17c1476); 4.67 dB at tt after the replica
        trim of commit 4bb5e0a, open
    * - M2
      - The agreement depends on the fit range: 3.48 dB at tt over 0.3 V

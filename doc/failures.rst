@@ -784,7 +784,7 @@ below with the attempts made on it, in order. The figures are from
        (8.2, 8.3). 3: those terms dropped and the fit over the input
        cell's 0.2 V, 2.43, 1.76 and 1.19 dB (met, 8.4). With every cell
        drawn, 2.01, 1.02 and 2.64 dB (commit 17c1476); after the replica
-       trim of commit 4bb5e0a, 4.67 dB at ff (open).
+       trim of commit 4bb5e0a, 4.67 dB at tt (open).
 
 7. Layout
 =========

@@ -49,7 +49,7 @@ corner of each binding row from that sign-off run (commit 17c1476).
 | cmfb_phase_margin | at least 45 deg | 52.0 deg | ss |
 | replica_phase_margin | at least 45 deg | 64.2 deg | ss |
 | bias_startup | at most 2 us | 1.86 us | ss |
-| model_agreement, Verilog-A filter against the transistors | at most 3 dB | 2.64 dB, then 4.67 dB after the replica trim of commit 4bb5e0a (missed, pending) | ff |
+| model_agreement, Verilog-A filter against the transistors | at most 3 dB | 4.67 dB after the replica trim of commit 4bb5e0a (missed, pending); 2.64 dB at ff before it | tt |
 
 The stretch IM3 row is met at every corner and the stretch wake-up row is missed. The two
 rows at the temperature crossings (crossing_cutoff_ss_hot and crossing_cutoff_ff_cold) are
