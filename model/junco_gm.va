@@ -13,6 +13,18 @@ module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
     parameter real gm5  = 0.0;
     parameter real gm7  = 0.0;
 
+    // charge of the output current, per side, in powers of V(inp, inn):
+    // the transcapacitance ct1 and its change with the pair's steering
+    parameter real ct1  = 0.0;
+    parameter real qt3  = 0.0;
+    parameter real qt5  = 0.0;
+    parameter real qt7  = 0.0;
+
+    // differential input charge beyond cin, in powers of V(inp, inn)
+    parameter real qi3  = 0.0;
+    parameter real qi5  = 0.0;
+    parameter real qi7  = 0.0;
+
     // tail line: gate capacitance, charge drawn by the tail node's
     // even-order swing, and the relative change of gm1 with the line
     parameter real ctail  = 0.0 from [0:inf);
@@ -30,7 +42,7 @@ module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
     parameter real cout = 0.1e-12 from [0:inf);
     parameter real cin  = 0.1e-12 from [0:inf);
 
-    real vid;
+    real vid, qout, qin;
 
     analog begin
         vid = V(inp, inn);
@@ -41,6 +53,15 @@ module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
         I(outn, outp) <+ gm5 * pow(vid, 5);
         I(outn, outp) <+ gm7 * pow(vid, 7);
         I(outn, outp) <+ ktail * (V(vtail, vss) - vtail0) * gm1 * vid;
+
+        // charge of the signal current, and the differential input charge
+        // into inp and out of inn; each charge is summed first and enters
+        // through one ddt(), because OpenVAF's cell with one ddt() a term
+        // read even-order products in the filter that no odd charge makes
+        qout = ct1 * vid + qt3 * pow(vid, 3) + qt5 * pow(vid, 5) + qt7 * pow(vid, 7);
+        qin  = qi3 * pow(vid, 3) + qi5 * pow(vid, 5) + qi7 * pow(vid, 7);
+        I(outn, outp) <+ ddt(qout);
+        I(inp, inn)   <+ ddt(qin);
 
         // output conductance
         I(outp, vcm) <+ gout * V(outp, vcm);

@@ -720,6 +720,46 @@ test fit-7 {a garbled point, an even order and unequal lists are refused} -body 
          [catch {measure::odd_fit $voltage [lrange $current 1 end] 0.3 {1 3}}]
 } -result {1 1 1 1}
 
+# capacitance against DC input of a charge with known odd terms, with an
+# odd part that the fit must ignore
+proc capacitance {step stop terms} {
+    set voltage {}
+    set values {}
+    set count [expr {int(round($stop / $step))}]
+    for {set k -$count} {$k <= $count} {incr k} {
+        set v [expr {$k * $step}]
+        set c [expr {4e-15 * $v}]
+        foreach {order q} $terms {
+            set c [expr {$c + $order * $q * pow($v, $order - 1)}]
+        }
+        lappend voltage $v
+        lappend values $c
+    }
+    return [list $voltage $values]
+}
+
+test charge-1 {charge terms of -88 fF, -0.30 pF/V2 and 1.4 pF/V4 read back within 1 %} -body {
+    lassign [capacitance 0.025 0.2 {1 -8.8e-14 3 -3.0e-13 5 1.4e-12}] voltage values
+    within [measure::charge_fit $voltage $values 0.2 {1 3 5}] {-8.8e-14 -3.0e-13 1.4e-12} 0.01
+} -result ok
+
+test charge-2 {a capacitance that falls with the input reads a negative cubic, one that rises a positive one} -body {
+    lassign [capacitance 0.025 0.2 {1 3.7e-13 3 2.0e-13}] voltage values
+    set rising [measure::charge_fit $voltage $values 0.2 {1 3}]
+    lassign [capacitance 0.025 0.2 {1 3.7e-13 3 -2.0e-13}] voltage values
+    set falling [measure::charge_fit $voltage $values 0.2 {1 3}]
+    list [within $rising {3.7e-13 2.0e-13} 0.01] [within $falling {3.7e-13 -2.0e-13} 0.01]
+} -result {ok ok}
+
+test charge-3 {a garbled point, a missing mirror point and unequal lists are refused} -body {
+    lassign [capacitance 0.025 0.2 {1 3.7e-13 3 2.0e-13}] voltage values
+    list [catch {measure::charge_fit $voltage [lreplace $values 3 3 nan.x] 0.2 {1 3}} message] \
+         [string match *numbers* $message] \
+         [catch {measure::charge_fit [lreplace $voltage 2 2] [lreplace $values 2 2] 0.2 {1 3}} message] \
+         [string match *mirror* $message] \
+         [catch {measure::charge_fit $voltage [lrange $values 1 end] 0.2 {1 3}}]
+} -result {1 1 1 1 1}
+
 # ------------------------------------------------------------------
 # summary
 # ------------------------------------------------------------------

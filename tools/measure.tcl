@@ -700,6 +700,29 @@ proc measure::odd_fit {voltage current range orders} {
     return $result
 }
 
+# Charge terms from small-signal capacitances at DC points: for a charge
+# q(v) = sum of q_k v^k over odd k, the capacitance is dq/dv = sum of
+# k q_k v^(k-1), so v c(v) = sum of k q_k v^k is odd and goes through the
+# odd fit, whose terms divided by k are the q_k. The even part of c(v) is
+# what the fit reads; the sweep must hold -v for every v in the range.
+proc measure::charge_fit {voltage capacitance range orders} {
+    if {[llength $voltage] != [llength $capacitance]} {
+        error "measure: sweep has [llength $voltage] voltages and [llength $capacitance] capacitances"
+    }
+    set product {}
+    foreach v $voltage c $capacitance {
+        if {![string is double -strict $v] || ![string is double -strict $c]} {
+            error "measure: sweep point '$v $c' is not a pair of numbers"
+        }
+        lappend product [expr {$v * $c}]
+    }
+    set result {}
+    foreach k $orders term [odd_fit $voltage $product $range $orders] {
+        lappend result [expr {$term / $k}]
+    }
+    return $result
+}
+
 # Gaussian elimination with partial pivoting.
 proc measure::solve {matrix vector} {
     set size [llength $vector]

@@ -11,7 +11,12 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set fitRange       0.2
 set fitOrders      {1 3 5 7}
 set sweepPeaks     {0.025 0.05 0.075 0.1 0.15 0.2 0.25 0.3}
-set inputPoints    {-0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2}
+
+# The charge terms come from AC runs at DC inputs spaced by this step over
+# the fit range; the sweep's finer step leaves eight points in its
+# narrowest range of 0.05 V.
+set inputStep      0.025
+set sweepStep      0.00625
 set window         2.5e-6
 set blockerWindow  2.4e-6
 
@@ -96,15 +101,20 @@ proc deck_head {title} {
 # One cell on the replica and bias of the filter, its outputs held at vcm.
 # The DC sweep gives the odd terms, differential output drive the output
 # conductance and node capacitance, common-mode drive the CMFB's hold, and
-# input drive the input capacitance.
-proc fit_cell {range orders} {
+# input drive at DC inputs over the range the input capacitance and the
+# charge terms of the input, the output and the tail line.
+proc fit_cell {range orders step} {
     global root
-    global inputPoints
+    set count [expr {int(round($range / $step))}]
+    if {$count < 1 || abs($count * $step - $range) > 1e-9 * $range} {
+        error "model: the input step $step does not divide the fit range $range"
+    }
+    set points {}
     set input ""
-    set index 0
-    foreach v $inputPoints {
-        append input "alter vdm dc = $v\nac dec 1 4meg 40meg\nwrdata fit_input_$index.txt i(vsensep) i(vtsense)\n"
-        incr index
+    for {set index 0} {$index <= 2 * $count} {incr index} {
+        set v [expr {($index - $count) * $step}]
+        lappend points $v
+        append input "alter vdm dc = $v\nac dec 1 4meg 40meg\nwrdata fit_input_$index.txt i(vsensep) i(vsensen) i(vholdp) i(vholdn) i(vtsense)\n"
     }
     set text [deck_head "JUNCO model fit, one transconductor on its bias chain"]
     append text [string map [list @ROOT@ $root @RANGE@ [expr {$range * 1.2}] @INPUT@ $input] {
@@ -201,25 +211,12 @@ echo "fit_done = 1"
     dict set parameters cout [expr {-[lindex $admittance(fit_output.txt) 1]}]
     dict set parameters gcm  [expr {-[lindex $admittance(fit_common.txt) 0]}]
 
-    # input capacitance of one pin and the charge that the cell draws from
-    # the tail line, at 4 MHz with the pair steered by a DC input; the tail
-    # charge goes as qtail vid^2, so its slope against vid is 2 qtail vid
-    set tailcharge {}
-    set index 0
-    foreach v $inputPoints {
-        set run [table fit_input_$index.txt]
-        set omega [expr {2 * $pi * [lindex [measure::scale $run] 0]}]
-        if {$v == 0} {
-            dict set parameters cin [expr {[lindex [measure::column $run i(vsensep) imag] 0] / ($omega * 0.5)}]
-        }
-        lappend tailcharge [expr {[lindex [measure::column $run i(vtsense) imag] 0] / $omega}]
-        incr index
-    }
-    if {![dict exists $parameters cin]} {
-        error "model: the input points hold no zero"
-    }
-    lassign [measure::odd_fit $inputPoints $tailcharge [lindex $inputPoints end] {1}] slope
-    dict set parameters qtail [expr {$slope / 2.0}]
+    # input capacitance of one pin, and the charges at 4 MHz with the pair
+    # steered by a DC input
+    set runs [input_runs $points]
+    dict set parameters runs $runs
+    dict set parameters cin [expr {2 * [lindex [dict get $runs input] $count]}]
+    set parameters [dict merge $parameters [charge_terms $runs $range $orders]]
 
     # tail gate capacitance, and the change of gm1 with a step of the line
     set run [table fit_tail_ac.txt]
@@ -242,6 +239,49 @@ echo "fit_done = 1"
     return $parameters
 }
 
+# Capacitances per unit differential input at each DC point: the
+# differential output current gives the transcapacitance, the differential
+# input current the input's, and the tail sense the charge drawn from the
+# tail line.
+proc input_runs {points} {
+    set pi [expr {acos(-1.0)}]
+    set runs [dict create points $points output {} input {} tail {}]
+    set index 0
+    foreach v $points {
+        set run [table fit_input_$index.txt]
+        set omega [expr {2 * $pi * [lindex [measure::scale $run] 0]}]
+        set part {}
+        foreach name {vsensep vsensen vholdp vholdn vtsense} {
+            dict set part $name [lindex [measure::column $run i($name) imag] 0]
+        }
+        dict lappend runs output [expr {([dict get $part vholdp] - [dict get $part vholdn]) / (2 * $omega)}]
+        dict lappend runs input  [expr {([dict get $part vsensep] - [dict get $part vsensen]) / (2 * $omega)}]
+        dict lappend runs tail   [expr {[dict get $part vtsense] / $omega}]
+        incr index
+    }
+    return $runs
+}
+
+# The output's charge is ct1 vid + qt3 vid^3 + ..., the input's beyond its
+# linear part (cin on each pin) qi3 vid^3 + ..., both fitted from their
+# capacitances over the range; the tail charge goes as qtail vid^2, so its
+# slope against vid is 2 qtail vid.
+proc charge_terms {runs range orders} {
+    set points [dict get $runs points]
+    set terms [dict create]
+    foreach k $orders q [measure::charge_fit $points [dict get $runs output] $range $orders] {
+        dict set terms [expr {$k == 1 ? "ct1" : "qt$k"}] $q
+    }
+    foreach k $orders q [measure::charge_fit $points [dict get $runs input] $range $orders] {
+        if {$k != 1} {
+            dict set terms qi$k $q
+        }
+    }
+    lassign [measure::odd_fit $points [dict get $runs tail] $range {1}] slope
+    dict set terms qtail [expr {$slope / 2.0}]
+    return $terms
+}
+
 proc print_fit {parameters} {
     figure fit_range_v [dict get $parameters range]
     figure fit_error_pct [expr {100 * [dict get $parameters error]}]
@@ -253,6 +293,14 @@ proc print_fit {parameters} {
     figure cout_ff [expr {1e15 * [dict get $parameters cout]}]
     figure cin_ff  [expr {1e15 * [dict get $parameters cin]}]
     figure ctail_ff [expr {1e15 * [dict get $parameters ctail]}]
+    foreach k [dict get $parameters orders] {
+        if {$k == 1} {
+            figure ct1_ff [expr {1e15 * [dict get $parameters ct1]}]
+        } else {
+            figure qt${k}_fc_v$k [expr {1e15 * [dict get $parameters qt$k]}]
+            figure qi${k}_fc_v$k [expr {1e15 * [dict get $parameters qi$k]}]
+        }
+    }
     figure qtail_fc_v2 [expr {1e15 * [dict get $parameters qtail]}]
     figure ktail_per_v [dict get $parameters ktail]
     figure vtail0_v [dict get $parameters vtail0]
@@ -273,6 +321,11 @@ proc model_netlist {parameters} {
     set card ".model junco_gm_model junco_gm"
     foreach k [dict get $parameters orders] {
         append card " gm$k=[dict get $parameters gm$k]"
+        if {$k == 1} {
+            append card " ct1=[dict get $parameters ct1]"
+        } else {
+            append card " qt$k=[dict get $parameters qt$k] qi$k=[dict get $parameters qi$k]"
+        }
     }
     foreach name {gout gcm cout cin ctail qtail ktail vtail0} {
         append card " $name=[dict get $parameters $name]"
@@ -389,8 +442,8 @@ proc model_im3 {parameters peak code} {
 
 # ------------------------------------------------------------------ modes
 proc agreement {} {
-    global fitRange fitOrders
-    set parameters [fit_cell $fitRange $fitOrders]
+    global fitRange fitOrders inputStep
+    set parameters [fit_cell $fitRange $fitOrders $inputStep]
     print_fit $parameters
     lassign [transistor_im3 0.1] code transistor
     lassign [model_im3 $parameters 0.1 $code] - model
@@ -400,13 +453,14 @@ proc agreement {} {
     figure im3_error_db [expr {abs($model - $transistor)}]
 }
 
-# Each amplitude takes the odd terms fitted over its own input swing, as
-# the agreement bench does at 200 mVpp, from one DC sweep that covers all.
+# Each amplitude takes the odd terms and the charge terms fitted over its
+# own input swing, as the agreement bench does at 200 mVpp, from one DC
+# sweep and one set of AC points that cover all.
 proc sweep {} {
-    global fitOrders sweepPeaks
+    global fitOrders sweepPeaks sweepStep
     set orders $fitOrders
     set widest [expr {2 * [lindex $sweepPeaks end]}]
-    set parameters [fit_cell $widest $orders]
+    set parameters [fit_cell $widest $orders $sweepStep]
     set run [table fit_dc.txt]
     lassign [transistor_im3 0.1] code transistor
     figure code $code
@@ -417,6 +471,7 @@ proc sweep {} {
         foreach k $orders g $terms {
             dict set parameters gm$k $g
         }
+        set parameters [dict merge $parameters [charge_terms [dict get $parameters runs] $range $orders]]
         set name [format %03d [expr {round(2000 * $peak)}]]
         figure gm3_${name}_ma_v3 [expr {1e3 * [dict get $parameters gm3]}]
         lassign [model_im3 $parameters $peak $code] - model
@@ -425,8 +480,8 @@ proc sweep {} {
 }
 
 proc blocker {} {
-    global fitRange fitOrders
-    set parameters [fit_cell $fitRange $fitOrders]
+    global fitRange fitOrders inputStep
+    set parameters [fit_cell $fitRange $fitOrders $inputStep]
     print_fit $parameters
     lassign [blocker_run blocker_model [model_filter $parameters] ""] code gain im3
     figure code $code
