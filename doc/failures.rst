@@ -1048,3 +1048,51 @@ below with the attempts made on it, in order. The figures are from
    The fit at 0.25 V reads 2.71 dB at tt, so the margin depends on this
    choice.
 
+
+8.5 Charge of the output current
+   The replica trim of commit 4bb5e0a moved the agreement at tt to
+   4.67 dB (model -67.9 dBc, transistors -72.6 dBc). Terms in the output
+   voltage were tried first: a fit of one cell's current against vid and
+   vod together, with every odd term up to seventh order and vod up to its
+   cube, moved the model filter by 0.2 dB, so the output does not carry the
+   miss. One extracted cell at tt with its outputs held then showed it.
+   With two tones of 0.1 V peak each, the input cell's swing, its product
+   at 2 f1 - f2 reads -80.3 dBc with the tones at 0.40 and 0.44 MHz, as the
+   DC fit predicts (-80.4 dBc), but -74.6 dBc with the tones at 4.0 and
+   4.4 MHz. At 0.05 V per tone both read -68.8 dBc. The extra product
+   lies at right angles to the static one and grows with its frequency
+   (3.8 and 5.2 nA at 3.6 and 4.8 MHz), so it is a charge: the
+   transcapacitance reads -88.5 fF at zero input and -115 fF at 0.2 V, and
+   the differential input capacitance 368 and 392 fF. Where the odd terms
+   cancel near 0.2 V, this charge is the larger part of the input cell's
+   product. The model now takes the transcapacitance and its odd charge
+   terms, and the input's charge beyond cin, from AC runs at 17 DC inputs
+   over the fit range (measure::charge_fit). One model cell with them reads
+   -74.7 and -72.7 dBc at 3.6 and 4.8 MHz against -74.6 and -72.8 dBc on
+   the transistors (scratch decks at tt, not kept), and the agreement reads
+   1.52, 0.96 and 1.19 dB at tt, ss and ff (``signoff sim
+   signoff/junco.toml model --corner tt``, and ss and ff, commit dec476b).
+   At tt the two filters' larger products fall on opposite sides: the
+   transistors read -72.6 and -76.7 dBc at 3.6 and 4.8 MHz, the model -78.6
+   and -74.1 dBc. The row compares the larger of the two, so at tt it
+   agrees by that figure; side by side the model is 6.0 and 2.6 dB off. At
+   ss and ff the larger product falls on the same side in both. The
+   transistor filter carries 89 uV of common mode at node 1 at f1 + f2,
+   which the model, with no even-order output and a common-mode hold that
+   does not fall with frequency, does not make; that path was not modelled.
+   Section 8.3 had tried charge terms before the tail line was in the
+   model. Those terms were not kept, so whether they met the fault of
+   section 8.6 was not checked.
+
+8.6 One ddt() a charge term in OpenVAF's cell
+   The first build of section 8.5 wrote each charge term as its own ddt()
+   contribution. With every charge parameter at zero, that model filter
+   read -62.7 dBc against -67.9 dBc for the cell without the terms, with
+   0.25 mV of difference-frequency product at the output of a model that
+   has no even term. Summing each charge first and entering it through one
+   ddt() reads -67.9 dBc, and so does a copy of the cell written with SPICE
+   behavioural sources, which reads -74.45 dBc with the charges against
+   -74.08 dBc for the Verilog-A cell (scratch runs at tt on commit
+   8eb4efd's fitted parameters, not kept). A cell with its outputs held
+   reads the same in both forms, so only the filter shows the fault. The
+   model sums each charge before ddt().
