@@ -12,6 +12,10 @@ set fitRange       0.2
 set fitOrders      {1 3 5 7}
 set sweepPeaks     {0.025 0.05 0.075 0.1 0.15 0.2 0.25 0.3}
 
+# The sweep runs the transistor filter at these peaks too, the first at the
+# im3 test's 200 mVpp, whose code every model run takes.
+set checkPeaks     {0.1 0.05 0.15}
+
 # The charge terms come from AC runs at DC inputs spaced by this step over
 # the fit range; the sweep's finer step leaves eight points in its
 # narrowest range of 0.05 V.
@@ -457,14 +461,22 @@ proc agreement {} {
 # own input swing, as the agreement bench does at 200 mVpp, from one DC
 # sweep and one set of AC points that cover all.
 proc sweep {} {
-    global fitOrders sweepPeaks sweepStep
+    global fitOrders sweepPeaks sweepStep checkPeaks
     set orders $fitOrders
     set widest [expr {2 * [lindex $sweepPeaks end]}]
     set parameters [fit_cell $widest $orders $sweepStep]
     set run [table fit_dc.txt]
-    lassign [transistor_im3 0.1] code transistor
-    figure code $code
-    figure im3_transistor_200_dbc $transistor
+    set code ""
+    foreach peak $checkPeaks {
+        lassign [transistor_im3 $peak] chosen transistor
+        if {$code eq ""} {
+            set code $chosen
+            figure code $code
+        } elseif {$chosen != $code} {
+            error "model: the transistor filter chose code $chosen at $peak V and $code at [lindex $checkPeaks 0] V"
+        }
+        figure im3_transistor_[format %03d [expr {round(2000 * $peak)}]]_dbc $transistor
+    }
     foreach peak $sweepPeaks {
         set range [expr {2 * $peak}]
         set terms [measure::odd_fit [measure::scale $run] [measure::column $run idiff] $range $orders]

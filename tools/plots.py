@@ -110,9 +110,14 @@ def sweep(root, png):
             sys.exit(f"plots: no model IM3 in the {corner} sweep")
         line = axes.plot([p for p, _ in points], [v for _, v in points], marker="o", markersize=3,
                          label=f"model {corner}")
+        checks = sorted(
+            (int(match.group(1)), value)
+            for name, value in found.items()
+            if (match := re.fullmatch(r"im3_transistor_(\d+)_dbc", name))
+        )
         if "im3_transistor_200_dbc" not in found:
-            sys.exit(f"plots: no transistor IM3 in the {corner} sweep")
-        axes.plot([200], [found["im3_transistor_200_dbc"]], marker="x", linestyle="none",
+            sys.exit(f"plots: no transistor IM3 at 200 mVpp in the {corner} sweep")
+        axes.plot([p for p, _ in checks], [v for _, v in checks], marker="x", linestyle="none",
                   color=line[0].get_color(), label=f"transistors {corner}")
     axes.axhline(-46, color="0.5", linewidth=0.8)
     axes.set_xlabel("tone amplitude (mVpp differential, each)")

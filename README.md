@@ -91,7 +91,7 @@ item is on the pending list in signoff/pending.
 | `make records` | Recorded runs outside CI (code 15 wake, half amplitude, planted leakage, vcm limits) |
 | `make layout` | Draws every leaf cell with Magic, each in build/layout/CELL, its GDS copied to build/layout |
 | `make model` | Compiles the Verilog-A transconductor with OpenVAF into build/model/junco_gm.osdi |
-| `make sweep` | IM3 of the model filter against tone amplitude at tt, ss and ff, with the transistor figure at 200 mVpp |
+| `make sweep` | IM3 of the model filter against tone amplitude at tt, ss and ff, with the transistor figures at 100, 200 and 300 mVpp |
 | `make blocker` | Out-of-band blocker IM3 (20 and 35 MHz, product at 5 MHz) on the model at tt, ss and ff, and on the transistors at tt |
 | `make plots` | Runs the sweep, the response and the wake-up, and writes the datasheet's plots in doc/plots (matplotlib in build/venv) |
 | `make layout-png` | Writes the layout plots in doc/plots from the built GDS with KLayout |
