@@ -774,7 +774,9 @@ below with the attempts made on it, in order. The figures are from
        high. Each attempt has a record, "Cutoff at the temperature
        crossings: attempt 1" to "attempt 3". With every cell drawn and
        the banks re-centred (7.15), the sign-off run of commit 17c1476
-       reads 7.52 % low and 7.45 % high.
+       reads 7.52 % low and 7.45 % high, and after the replica trim of
+       commit 4bb5e0a the sign-off run of commit 434526f reads 7.38 % low
+       and 7.63 % high.
 
    * - model_agreement
      - 5.6 dB at tt, model -71.1 dBc against -65.5 dBc
@@ -784,7 +786,10 @@ below with the attempts made on it, in order. The figures are from
        (8.2, 8.3). 3: those terms dropped and the fit over the input
        cell's 0.2 V, 2.43, 1.76 and 1.19 dB (met, 8.4). With every cell
        drawn, 2.01, 1.02 and 2.64 dB (commit 17c1476); after the replica
-       trim of commit 4bb5e0a, 4.67 dB at tt (open).
+       trim of commit 4bb5e0a, 4.67 dB at tt. 4: charges of the output
+       and input currents fitted from AC runs at DC inputs, each entered
+       through one ddt() (8.5, 8.6), 1.52, 0.96 and 1.19 dB (met, commit
+       dec476b and the sign-off run of commit 434526f).
 
 7. Layout
 =========
@@ -1096,3 +1101,22 @@ below with the attempts made on it, in order. The figures are from
    8eb4efd's fitted parameters, not kept). A cell with its outputs held
    reads the same in both forms, so only the filter shows the fault. The
    model sums each charge before ddt().
+
+8.7 Model sweep at 100 mVpp at tt
+   ``make sweep`` on commit 434526f runs the transistor filter at 100, 200
+   and 300 mVpp per tone beside the model. The model follows it within
+   2.2 dB at every point but 100 mVpp at tt, where the transistors read
+   -78.6 dBc and the model -68.0 dBc. At that amplitude the input cell's
+   product is not cancelled: one cell with its outputs held reads -68.7 dBc
+   on the transistors and the model alike, at 0.4 and at 4 MHz, and in the
+   model filter that product reaches the output unchanged. In the
+   transistor filter node 1 carries about half the model's product at
+   2 f1 - f2 (4.6 against 8.3 uV). Scratch runs at tt, not kept, point at
+   two things the model leaves out. One cell whose outputs drive 4 kohm and
+   2.5 pF per side, instead of being held, reads -70.2 dBc on the
+   transistors and -68.5 dBc on the model, so the output's swing takes
+   1.7 dB that a held output hides. The extracted cell also carries its
+   tones onto the tail gate (8.6 uV) and onto its output common mode
+   (0.23 mV), which no symmetric model makes. Neither was modelled; the
+   sweep's figures below 200 mVpp at tt stand as the model's, marked as
+   not confirmed in the datasheet.

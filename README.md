@@ -32,28 +32,29 @@ project's own rows at tt, ss and ff, with its limit, its source (model, schemati
 extracted) and the run that made it, together with the code-to-cutoff table, the typical
 curves, the layout and the open items. Every leaf cell is drawn and extracted, and every
 whole-filter figure is taken on the extracted cells. The table below gives the worst
-corner of each binding row from that sign-off run (commit 17c1476).
+corner of each binding row from that sign-off run (`signoff run signoff/junco.toml -j 5` on
+commit 434526f).
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
-| function: 1 MHz over 30 MHz gain from enable | at least 20 dB | 29.8 dB | ff |
-| cutoff_error, after the code is chosen | at most 5 % | 2.43 % (code 15) | ff |
+| function: 1 MHz over 30 MHz gain from enable | at least 20 dB | 29.7 dB | ff |
+| cutoff_error, after the code is chosen | at most 5 % | 2.59 % (code 15) | ff |
 | tuning_step | at most 4 % | 3.25 % | ss |
-| im3, two tones of 200 mVpp at 4.0 and 4.4 MHz | at most -46 dBc (stretch -55) | -60.8 dBc | ss |
+| im3, two tones of 200 mVpp at 4.0 and 4.4 MHz | at most -46 dBc (stretch -55) | -63.6 dBc | ss |
 | noise, input-referred, 10 kHz to 10 MHz | at most 200 uVrms | 136 uVrms | ff |
-| aux_im3_gain, one transconductor | at least 6 dB | 14.5 dB | ss |
-| aux_im3_gain_mismatch, 20 fixed-seed samples | at least 6 dB | 11.4 dB (lowest sample) | tt |
+| aux_im3_gain, one transconductor | at least 6 dB | 16.3 dB | ss |
+| aux_im3_gain_mismatch, 20 fixed-seed samples | at least 6 dB | 12.7 dB (lowest sample) | tt |
 | wake, 1 % envelope settling from enable | at most 2 us (stretch 0.5) | 1.84 us | ss |
 | powerdown_current | at most 5 uA at ff | 0.318 uA | ff |
-| power | at most 7 mW at tt | 3.41 mW | tt |
-| cmfb_phase_margin | at least 45 deg | 52.0 deg | ss |
-| replica_phase_margin | at least 45 deg | 64.2 deg | ss |
+| power | at most 7 mW at tt | 3.46 mW | tt |
+| cmfb_phase_margin | at least 45 deg | 52.2 deg | ss |
+| replica_phase_margin | at least 45 deg | 64.7 deg | ss |
 | bias_startup | at most 2 us | 1.86 us | ss |
-| model_agreement, Verilog-A filter against the transistors | at most 3 dB | 4.67 dB after the replica trim of commit 4bb5e0a (missed, pending); 2.64 dB at ff before it | tt |
+| model_agreement, Verilog-A filter against the transistors | at most 3 dB | 1.52 dB | tt |
 
 The stretch IM3 row is met at every corner and the stretch wake-up row is missed. The two
 rows at the temperature crossings (crossing_cutoff_ss_hot and crossing_cutoff_ff_cold) are
-unmet and out of reach after three recorded attempts, with 7.52 % and 7.45 %. The open
+unmet and out of reach after three recorded attempts, with 7.38 % and 7.63 %. The open
 items are listed in the datasheet, section 10, and in signoff/pending.
 
 ## 3. Ports
@@ -64,7 +65,7 @@ The IP has the following ports, in the order of the `junco` subcircuit.
 |---|---|---|
 | vinp, vinn | input | Differential input from a 200 ohm differential source, common mode at vcm |
 | voutp, voutn | output | Differential output, loaded by the ADC with 2 pF from each side to vss |
-| vcm | input | Common-mode reference, 1.20 V +/- 5 % (1.14 V to 1.26 V), held while vdd is up, also in power-down; load 12.6 uA enabled (tt) and 0.004 uA in power-down (ff), from the sign-off run of commit 17c1476 |
+| vcm | input | Common-mode reference, 1.20 V +/- 5 % (1.14 V to 1.26 V), held while vdd is up, also in power-down; load 12.6 uA enabled (tt) and 0.004 uA in power-down (ff), from the sign-off run of commit 434526f |
 | ibias | input | 10 uA sunk by the IP from the chip's PMOS reference |
 | en | input | Enable, active high, 1.8 V CMOS |
 | auxen | input | Auxiliary pairs on when high; held high in use, low only for the comparison test |
