@@ -55,9 +55,9 @@ module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
         I(outn, outp) <+ ktail * (V(vtail, vss) - vtail0) * gm1 * vid;
 
         // charge of the signal current, and the differential input charge
-        // into inp and out of inn; each charge is summed first and enters
-        // through one ddt(), because OpenVAF's cell with one ddt() a term
-        // read even-order products in the filter that no odd charge makes
+        // into inp and out of inn; each charge is summed before its one
+        // ddt(), because a ddt() for each term put even-order products into
+        // the filter that no odd charge can make
         qout = ct1 * vid + qt3 * pow(vid, 3) + qt5 * pow(vid, 5) + qt7 * pow(vid, 7);
         qin  = qi3 * pow(vid, 3) + qi5 * pow(vid, 5) + qi7 * pow(vid, 7);
         I(outn, outp) <+ ddt(qout);

@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------
 # model.tcl  Verilog-A filter fitted to the cell at one corner
 # ------------------------------------------------------------------
+# Runs as a signoff command bench: tclsh tools/model.tcl MODE, where MODE is
+# agreement, sweep, blocker or blocker_transistor.
+
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # ------------------------------------------------------------------ settings
@@ -186,19 +189,10 @@ echo "fit_done = 1"
     set output [run_deck fit $text]
     echoed $output fit_done
 
-    # odd terms
+    # the DC sweep, kept for the odd terms of any range within it
     set sweep [table fit_dc.txt]
-    set voltage [measure::scale $sweep]
-    set current [measure::column $sweep idiff]
-    set terms [measure::odd_fit $voltage $current $range $orders]
-    set parameters [dict create range $range orders $orders \
-                        error [measure::fit_error $voltage $current $range $orders $terms]]
-    foreach k $orders g $terms {
-        dict set parameters gm$k $g
-    }
-    if {[dict get $parameters gm1] <= 0} {
-        error "model: fitted gm1 [dict get $parameters gm1] is not positive; the current sense is reversed"
-    }
+    set parameters [dict create orders $orders \
+                        voltage [measure::scale $sweep] current [measure::column $sweep idiff]]
 
     # admittances: the sources drive 0.5 V on each pin, and a cell that
     # loads the pin draws current out of the source
@@ -220,7 +214,6 @@ echo "fit_done = 1"
     set runs [input_runs $points]
     dict set parameters runs $runs
     dict set parameters cin [expr {2 * [lindex [dict get $runs input] $count]}]
-    set parameters [dict merge $parameters [charge_terms $runs $range $orders]]
 
     # tail gate capacitance, and the change of gm1 with a step of the line
     set run [table fit_tail_ac.txt]
@@ -240,7 +233,25 @@ echo "fit_done = 1"
             error "model: fitted $name [dict get $parameters $name] is not positive"
         }
     }
-    return $parameters
+    return [fit_over $parameters $range]
+}
+
+# The odd terms and the charge terms over one input range, from the DC
+# sweep and the AC points that fit_cell kept.
+proc fit_over {parameters range} {
+    set orders [dict get $parameters orders]
+    set voltage [dict get $parameters voltage]
+    set current [dict get $parameters current]
+    set terms [measure::odd_fit $voltage $current $range $orders]
+    dict set parameters range $range
+    dict set parameters error [measure::fit_error $voltage $current $range $orders $terms]
+    foreach k $orders g $terms {
+        dict set parameters gm$k $g
+    }
+    if {[dict get $parameters gm1] <= 0} {
+        error "model: fitted gm1 [dict get $parameters gm1] is not positive; the current sense is reversed"
+    }
+    return [dict merge $parameters [charge_terms [dict get $parameters runs] $range $orders]]
 }
 
 # Capacitances per unit differential input at each DC point: the
@@ -462,10 +473,8 @@ proc agreement {} {
 # sweep and one set of AC points that cover all.
 proc sweep {} {
     global fitOrders sweepPeaks sweepStep checkPeaks
-    set orders $fitOrders
     set widest [expr {2 * [lindex $sweepPeaks end]}]
-    set parameters [fit_cell $widest $orders $sweepStep]
-    set run [table fit_dc.txt]
+    set parameters [fit_cell $widest $fitOrders $sweepStep]
     set code ""
     foreach peak $checkPeaks {
         lassign [transistor_im3 $peak] chosen transistor
@@ -478,12 +487,7 @@ proc sweep {} {
         figure im3_transistor_[format %03d [expr {round(2000 * $peak)}]]_dbc $transistor
     }
     foreach peak $sweepPeaks {
-        set range [expr {2 * $peak}]
-        set terms [measure::odd_fit [measure::scale $run] [measure::column $run idiff] $range $orders]
-        foreach k $orders g $terms {
-            dict set parameters gm$k $g
-        }
-        set parameters [dict merge $parameters [charge_terms [dict get $parameters runs] $range $orders]]
+        set parameters [fit_over $parameters [expr {2 * $peak}]]
         set name [format %03d [expr {round(2000 * $peak)}]]
         figure gm3_${name}_ma_v3 [expr {1e3 * [dict get $parameters gm3]}]
         lassign [model_im3 $parameters $peak $code] - model
