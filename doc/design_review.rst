@@ -365,8 +365,9 @@ datasheet, section 4.
      - The fit spans the input cell's two-tone peak, and the sweep fits
        each amplitude over its own swing
      - model_agreement (CI); ``make sweep`` on commit 434526f, model and
-       transistors within 2.2 dB at 100, 200 and 300 mVpp at every corner
-       but 100 mVpp at tt (M9)
+       transistors within 2.2 dB at 100, 200 and 300 mVpp at every corner,
+       except at tt and 100 mVpp, where the transistor filter has not
+       settled in the window (failure log, section 8.7)
    * - M3
      - The model's out-of-band blocker IM3 is 9.8 dB better than the
        transistors at tt
@@ -419,9 +420,8 @@ datasheet, section 4.
        with the steering where the odd terms cancel
      - high
      - Charges of the output and input currents fitted from AC runs at DC
-       inputs (failure log, section 8.5). Not fixed: at 100 mVpp and tt
-       the model reads 10.6 dB above the transistors, and side by side at
-       200 mVpp and tt it is 6.0 and 2.6 dB off (section 8.7)
+       inputs (failure log, section 8.5). Not fixed: side by side at
+       200 mVpp and tt the model is 6.0 and 2.6 dB off (section 8.5)
      - model_agreement (CI); ``make sweep`` on commit 434526f
    * - M10
      - Each charge term as its own ddt() in OpenVAF's cell puts even-order

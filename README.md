@@ -54,7 +54,9 @@ commit 434526f).
 
 The stretch IM3 row is met at every corner and the stretch wake-up row is missed. The two
 rows at the temperature crossings (crossing_cutoff_ss_hot and crossing_cutoff_ff_cold) are
-unmet and out of reach after three recorded attempts, with 7.38 % and 7.63 %. The open
+unmet and out of reach after three recorded attempts. At ss and 85 C even code 0 reads
+9.26 MHz, 7.38 % low, at 1.62 V, and at 1.98 V it fails by more. At ff, -20 C and 1.62 V
+even code 15 reads 7.63 % high. The open
 items are listed in the datasheet, section 10, and in signoff/pending.
 
 ## 3. Ports
