@@ -9,8 +9,9 @@
 vdd     vdd    0   {vdd}
 vtone1  dm1    0   dc 0 sin(0 {tone} 4.0meg)
 vtone2  dm     dm1 dc 0 sin(0 {tone} 4.4meg)
-* the operating point is taken in power-down, where it converges
-ven     en     0   dc 0 pulse(0 {vdd} 50n 1n 1n 1 2)
+* Started from the enabled operating point, because a start from power-down
+* leaves the cell drifting with its tones for over 10 us at ff.
+ven     en     0   {vdd}
 vauxen  auxen  0   {vdd}
 
 * bias chain
@@ -39,12 +40,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(node1p) v(node1n)
-tran 0.5n 4.6u 0 0.5n
+tran 0.5n 3.0u 0 0.5n
 let vod = v(node1p) - v(node1n)
 linearize vod
 wrdata cell_on.txt vod
 alter vauxen dc = 0
-tran 0.5n 4.6u 0 0.5n
+tran 0.5n 3.0u 0 0.5n
 let vod = v(node1p) - v(node1n)
 linearize vod
 wrdata cell_off.txt vod
