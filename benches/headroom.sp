@@ -69,6 +69,12 @@ vsri    sri    0   0
 xri     dri gat sri bat sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
+* replica auxiliary mirror's sensing device, whose drain sits a follower's
+* gate-source voltage above vaux
+vdsd    dsd    0   0
+xsd     dsd gat bat bat sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set num_threads=1
 op
@@ -95,6 +101,7 @@ alter vdrc dc = v(xf.xcore.xreplica.cmtaild)
 alter vdra dc = v(xf.xcore.xreplica.auxc)
 alter vdri dc = v(xf.xcore.xreplica.auxx)
 alter vsri dc = v(xf.xcore.xreplica.auxs)
+alter vdsd dc = v(xf.auxd)
 
 * probe copies at their originals' voltages
 op
@@ -115,14 +122,16 @@ let replica[0] = @m.xrt.msky130_fd_pr__nfet_01v8[vds] - @m.xrt.msky130_fd_pr__nf
 let replica[1] = @m.xrc.msky130_fd_pr__nfet_01v8[vds] - @m.xrc.msky130_fd_pr__nfet_01v8[vdsat]
 let replica[2] = @m.xra.msky130_fd_pr__nfet_01v8[vds] - @m.xra.msky130_fd_pr__nfet_01v8[vdsat]
 let replica[3] = abs(@m.xri.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xri.msky130_fd_pr__pfet_01v8[vdsat])
+let sense = abs(@m.xsd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsd.msky130_fd_pr__pfet_01v8[vdsat])
 
 * A loop that failed to start leaves every tail off with a wide margin, so
 * the figures are printed only when the weakest tail carries current.
-let current = vector(4)
+let current = vector(5)
 let current[0] = @m.xmt_in.msky130_fd_pr__nfet_01v8[id]
 let current[1] = abs(@m.xat_in.msky130_fd_pr__pfet_01v8[id])
 let current[2] = @m.xrc.msky130_fd_pr__nfet_01v8[id]
 let current[3] = abs(@m.xri.msky130_fd_pr__pfet_01v8[id])
+let current[4] = abs(@m.xsd.msky130_fd_pr__pfet_01v8[id])
 let current_min_ua = vecmin(current) * 1e6
 echo "tail_current_min_ua = $&current_min_ua"
 
@@ -141,6 +150,7 @@ if current_min_ua > 1
   echo "tail_margin_aux_v = $&margin_aux"
   echo "tail_margin_replica_v = $&margin_replica"
   echo "tail_margin_v = $&margin"
+  echo "aux_sense_margin_v = $&sense"
 end
 .endc
 .end

@@ -432,3 +432,26 @@ datasheet, section 4.
        8.6)
      - Scratch runs at tt, not kept; model_agreement (CI)
 
+7. Faults found at the crossings after sign-off
+===============================================
+
+The table gives the faults that runs at the crossings found after the
+sign-off of the drawn cells, with the rows that now hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - X1
+     - MAUXD in triode at ss, 85 C, 1.98 V: auxiliary gain 5.7 dB
+       settled
+     - medium
+     - MAUXF widened to 16/1; cell_im3 starts enabled
+     - crossing_aux_im3_gain_ss_hot (CI), 16.9 dB; aux_sense_headroom
+       (CI), 0.166 V there
+

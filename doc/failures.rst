@@ -567,7 +567,27 @@ the README gives the present figures with their run.
    lengthened to 34.10 um, and N reads 2.002 at tt with the band at 1.926
    to 2.074 (``signoff sim signoff/junco.toml replica_loop --corner tt`` on
    commit 4bb5e0a). At the crossing of ff transistors with high R and C, N
-   then reads 2.088, which stays listed.
+   then read 2.088. With the follower of section 3.24 it reads 2.071
+   (``signoff sim benches/records/crossings.toml replica_loop``).
+
+3.24 Auxiliary mirror's sensing device in triode
+   MAUXD sets vaux for every auxiliary tail, and its drain sits one MAUXF
+   gate-source voltage above vaux, so its margin is the pfet threshold
+   less that voltage. With MAUXF at W/L = 1/1 on 10 uA the margin read
+   -0.113 V at ss, 85 C and 1.98 V and -0.067 V at ff (headroom, every
+   cell extracted), so MAUXD ran in triode there. MAUXI, its twin, then
+   carried more than MAUXD, each cell's auxiliary tail carried 0.095 of
+   the main tail against 0.080 at tt (operating points on the schematic),
+   and the auxiliary pair over-cancelled: the cell's gain read 5.71 dB at
+   ss, 85 C and 1.98 V. MAUXF is now W/L = 16/1 in four fingers, near its
+   threshold. The margin reads 0.166 V at that crossing and at least
+   0.19 V at the corners, the tail ratio stays within 0.071 to 0.082 over
+   the corners and crossings, and the gain reads 16.9 dB at the crossing
+   and 9.4 dB at the lowest crossing (ff, 85 C, 1.62 V), with the follower
+   loop at 65.6 deg or more (``signoff sim signoff/junco.toml headroom
+   replica_loop cell_im3`` at tt, ss and ff and ``signoff sim
+   benches/records/crossings.toml``). The headroom testbench prints the
+   margin, and rows at the corners and at that crossing hold it.
 
 4. Wake-up
 ==========
@@ -703,6 +723,18 @@ the README gives the present figures with their run.
    there, because the key lists the files that record each attempt. Each
    attempt now has its own record in doc/attempts, with the state, the
    change, the runs and the figures.
+
+5.14 Cell IM3 read before the cell settled with its tones
+   The cell testbench started from power-down and read 2.1 to 4.6 us
+   after enable, but with its tones on the cell kept drifting for over
+   10 us. Windows starting 2.1, 4.6, 7.1 and 9.6 us after the run began
+   read 17.1, 23.6, 21.1 and 20.3 dB at ff and 10.2, 7.0, 6.4 and 6.2 dB
+   at ss, 85 C and 1.98 V, against 18.9 and 5.7 dB from the enabled
+   operating point, where windows from 0.5 to 3.0 us agree within
+   0.01 dB. Without the tones the bias lines reach the operating point
+   within 4.6 us. The testbench now starts from the enabled operating
+   point and reads 0.5 to 3.0 us (scratch copies of the cell_im3 deck on
+   commit f0ca422, every cell extracted, not kept).
 
 6. Attempts at missed rows
 ==========================

@@ -77,7 +77,7 @@ set table {
     MKS    pfet    1      0.15   1    1      {kickd enb vdd}
     MKICK  nfet    4      1      1    1      {kickd sense tailo}
     MAUXD  pfet    16     1      4    1      {auxd vaux vdd}
-    MAUXF  nfet    1      1      1    1      {vdd auxf vaux}
+    MAUXF  nfet    16     1      4    1      {vdd auxf vaux}
     MAUXB  nfet    4      2      1    1      {vaux vbn vss}
     CAUXD  mim     22     22     1    1      {auxr vdd}
     RAUXD  res     0.69   4      1    1      {auxr auxd}
