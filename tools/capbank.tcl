@@ -3,16 +3,17 @@
 # ------------------------------------------------------------------
 
 # ------------------------------------------------------------------ sizes
-# Unit sides and fixed units set by AC runs of the whole filter at tt, ss
-# and ff with every cell extracted, so that the tt code sits near 6, the
-# errors at ss (code 0) and ff (code 15) are equal and every step stays
-# under 4 %.
+# Unit sides and fixed units set by AC runs of the whole filter with every
+# cell extracted. The switched unit is as large as the 4 % step allows at
+# the high-capacitor corners (3.8 %), so that the banks span the corners and
+# every crossing of temperature, supply and passives, and the fixed part
+# centres code 0 at ss and 85 C against code 15 at ff and -20 C.
 # Bank 1 loads node 1, bank 2 node 2 and bank 3 the output.
 #   cell             side    nfix  ngnd  wsw  wpad
 set banks {
-    junco_capbank1   10.84   7     0     3    6
-    junco_capbank2   15.11   8     0     6    6
-    junco_capbank3   10.86   5     1     3    6
+    junco_capbank1   11.49   6     0     3    6
+    junco_capbank2   16.02   7     0     6    6
+    junco_capbank3   11.51   4     1     3    6
 }
 
 # ------------------------------------------------------------------ arguments
