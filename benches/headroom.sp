@@ -62,7 +62,7 @@ vdrc    drc    0   0
 xrc     drc gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.25 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vdra    dra    0   0
-xra     dra gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=6.45 nf=3
+xra     dra gmt 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=6.69 nf=3
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vdri    dri    0   0
 vsri    sri    0   0

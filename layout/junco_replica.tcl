@@ -82,7 +82,7 @@ set table {
     CAUXD  mim     22     22     1    1      {auxr vdd}
     RAUXD  res     0.69   4      1    1      {auxr auxd}
     MAUXC  nfet    90     1.5    6    1      {auxd vcm auxcs}
-    MAUXT  nfet    6.45   0.5    3    1      {auxc tail vss}
+    MAUXT  nfet    6.69   0.5    3    1      {auxc tail vss}
     RAUXA  res     2.85   7.52   1    1      {auxcs auxcmid}
     RAUXB  res     2.85   7.52   1    1      {auxcmid auxc}
     MINVP  pfet    1      0.15   1    1      {enb en vdd}
