@@ -205,7 +205,31 @@ the README gives the present figures with their run.
    and ``--corner ff --at temp=-20 --at vdd=1.62``). The bank is 4-bit by
    the specification, so only a smaller spread would close the gap, for
    example a Gm reference whose temperature coefficient cancels the
-   resistor's.
+   resistor's. That analysis took the steps of a bank as equal at every
+   corner and left the passives crossings out, and section 2.5 meets both
+   crossings.
+
+2.5 Banks short of the passives crossings
+   The banks stepped by 3.0 to 3.3 % and spanned 1.45 to 1.49, so at ss
+   transistors with low R and C even code 15 read 10.60 MHz (6.0 % high)
+   and at ff transistors with high R and C code 0 read 9.43 MHz (5.7 %
+   low), every cell extracted. The crossings runs that showed them were
+   outside CI and no row held them, and the design review record kept
+   4.51 and 4.05 % from before the banks were re-centred. The step of a
+   bank is largest at the high-capacitor corners, because the MIM part of
+   a node follows the capacitor corner and the cells' device capacitance
+   does not, so the span that the fast, low-capacitor corners need costs
+   about 7 % more step at the slow ones. Two variants gave each crossing's
+   sensitivities, one with every unit side 6 % larger and one with a fixed
+   unit less in each bank. The banks now have unit sides of 11.49, 16.02
+   and 11.51 um and 6, 7 and 4 fixed units, with the largest step 3.77 %
+   at ss, 85 C and 1.98 V. The passives crossings read 3.09 and 2.47 %
+   and the temperature crossings 4.57 to 4.74 % at both supplies, which
+   the replica follower of section 3.24 helped by raising Gm at ss and
+   85 C by 3 % (``signoff sim`` of the cutoff testbench at each crossing
+   on commit 022c30d, every cell extracted). Those rows hold with less
+   than 0.5 % to spare, because the 4 % step at the high-capacitor
+   corners bounds the span that the fast corners get.
 
 3. Bias and replica
 ===================
@@ -588,6 +612,28 @@ the README gives the present figures with their run.
    replica_loop cell_im3`` at tt, ss and ff and ``signoff sim
    benches/records/crossings.toml``). The headroom testbench prints the
    margin, and rows at the corners and at that crossing hold it.
+   With MAUXD saturated the tail ratio at tt fell from 0.080 to 0.077,
+   and the filter's IM3 at tt, whose input cell sits near its
+   cancellation null at 200 mVpp per tone, moved from -72.6 to -67.9 dBc
+   while the model read -80.1 dBc, 12.2 dB apart (sign-off run of commit
+   022c30d). MAUXT was widened from 6.45 to 6.69 um, which brings the
+   ratio at tt back to 0.080, the filter to -72.9 dBc and the model to
+   0.70 dB (``signoff sim signoff/junco.toml model im3 cell_im3 --corner
+   tt``).
+
+3.25 N under mismatch moved by the order of the random draws
+   After the follower change of section 3.24, replica_n_mismatch read
+   1.906 to 2.110 over its 20 samples at tt, against 1.926 to 2.074
+   before, with one sample at 2.102 that had read 2.004. MAUXF's four
+   fingers are four devices of the extracted netlist, which shifts the
+   draws of every device after them, as in section 3.11. On the
+   schematic, where the change adds no device, the old and new replicas
+   read the same band, 1.938 to 2.058 (``signoff sim signoff/junco.toml
+   replica_loop --schematic --corner tt --samples 20`` on each). Over 60
+   extracted samples the band reads 1.923 to 2.088 (sigma 1.4 %), so the
+   spread of N takes a little more than the 4 % that the row allows, and
+   the 20-sample row passes or misses by the draw. The row is listed; the
+   spread's largest terms are in section 3.12.
 
 4. Wake-up
 ==========

@@ -11,9 +11,9 @@
 # Bank 1 loads node 1, bank 2 node 2 and bank 3 the output.
 #   cell             side    nfix  ngnd  wsw  wpad
 set banks {
-    junco_capbank1   11.49   6     0     3    6
-    junco_capbank2   16.02   7     0     6    6
-    junco_capbank3   11.51   4     1     3    6
+    junco_capbank1   11.44   6     0     3    6
+    junco_capbank2   15.95   7     0     6    6
+    junco_capbank3   11.46   4     1     3    6
 }
 
 # ------------------------------------------------------------------ arguments
