@@ -7,7 +7,9 @@
 vdd     vdd    0   {vdd}
 vtone1  dm1    0   dc 0 ac 1 sin(0 0.1 4.0meg)
 vtone2  dm     dm1 dc 0 sin(0 0.1 4.4meg)
-ven     en     0   dc {vdd} pulse(0 {vdd} 100n 1n 1n 1 2)
+* Started from the enabled operating point: a start from power-down leaves
+* the window in the wake-up tail, and from here windows from 0.5 us on agree.
+ven     en     0   {vdd}
 vauxen  auxen  0   {vdd}
 xf      vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd 0 junco
 
@@ -15,12 +17,10 @@ xf      vinp vinn voutp voutn vcm ibias en auxen code3 code2 code1 code0 vdd 0 j
 
 .control
 set num_threads=1
-* start the transient from a settled power-down
-alter ven dc = 0
 set wr_singlescale
 set wr_vecnames
 save v(voutp) v(voutn)
-tran 0.5n 4.6u 0 0.5n
+tran 0.5n 3.0u 0 0.5n
 let vod = v(voutp) - v(voutn)
 linearize vod
 wrdata im3.txt vod

@@ -35,6 +35,18 @@ module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
     // output conductance per side, to the common-mode level
     parameter real gout = 1e-6 from [0:inf);
 
+    // output current's dependence on the output swing beyond gout, in
+    // terms go_jk vid^j vod^k: its own odd terms and the change of the
+    // output conductance with the pair's steering
+    parameter real go03 = 0.0;
+    parameter real go05 = 0.0;
+    parameter real go12 = 0.0;
+    parameter real go21 = 0.0;
+    parameter real go14 = 0.0;
+    parameter real go23 = 0.0;
+    parameter real go32 = 0.0;
+    parameter real go41 = 0.0;
+
     // common-mode feedback, per side
     parameter real gcm  = 1e-3 from (0:inf);
 
@@ -42,10 +54,11 @@ module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
     parameter real cout = 0.1e-12 from [0:inf);
     parameter real cin  = 0.1e-12 from [0:inf);
 
-    real vid, qout, qin;
+    real vid, vod, qout, qin;
 
     analog begin
         vid = V(inp, inn);
+        vod = V(outp, outn);
 
         // signal current, out of outn and into outp
         I(outn, outp) <+ gm1 * vid;
@@ -63,9 +76,13 @@ module junco_gm(inp, inn, outp, outn, vcm, vtail, vss);
         I(outn, outp) <+ ddt(qout);
         I(inp, inn)   <+ ddt(qin);
 
-        // output conductance
+        // output conductance, and the output swing's terms beyond it
         I(outp, vcm) <+ gout * V(outp, vcm);
         I(outn, vcm) <+ gout * V(outn, vcm);
+        I(outn, outp) <+ go03 * pow(vod, 3) + go05 * pow(vod, 5)
+                       + go12 * vid * pow(vod, 2) + go21 * pow(vid, 2) * vod
+                       + go14 * vid * pow(vod, 4) + go23 * pow(vid, 2) * pow(vod, 3)
+                       + go32 * pow(vid, 3) * pow(vod, 2) + go41 * pow(vid, 4) * vod;
 
         // common mode held at vcm
         I(outp, vcm) <+ 0.5 * gcm * (V(outp, vcm) + V(outn, vcm));

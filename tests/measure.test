@@ -760,6 +760,60 @@ test charge-3 {a garbled point, a missing mirror point and unequal lists are ref
          [catch {measure::charge_fit $voltage [lrange $values 1 end] 0.2 {1 3}}]
 } -result {1 1 1 1 1}
 
+# current on a grid of DC inputs vid and outputs vod, from a transfer term
+# that the output fit must take off and output terms {j k c} that it must
+# read back
+proc output_grid {step stop gm1 terms} {
+    set vid {}
+    set vod {}
+    set current {}
+    set count [expr {int(round($stop / $step))}]
+    for {set a -$count} {$a <= $count} {incr a} {
+        for {set b -$count} {$b <= $count} {incr b} {
+            set x [expr {$a * $step}]
+            set y [expr {$b * $step}]
+            set i [expr {$gm1 * $x + 3e-5 * pow($x, 3)}]
+            foreach {j k c} $terms {
+                set i [expr {$i + $c * pow($x, $j) * pow($y, $k)}]
+            }
+            lappend vid $x
+            lappend vod $y
+            lappend current $i
+        }
+    }
+    return [list $vid $vod $current]
+}
+
+test output-1 {output conductance -4.6 uS, its cubic and its change with vid^2 read back within 1 %} -body {
+    lassign [output_grid 0.025 0.3 3e-4 {0 1 -4.6e-6 0 3 -1.7e-7 2 1 -1.5e-6 1 2 -4.8e-7}] vid vod current
+    within [measure::output_fit $vid $vod $current 0.2 {{0 1} {0 3} {2 1} {1 2}}] \
+        {-4.6e-6 -1.7e-7 -1.5e-6 -4.8e-7} 0.01
+} -result ok
+
+test output-2 {terms read back in the order asked, either way round, and a sign flip reads flipped} -body {
+    lassign [output_grid 0.025 0.3 3e-4 {0 1 -4.6e-6 2 1 -1.5e-6 4 1 1.6e-5}] vid vod current
+    set forward [measure::output_fit $vid $vod $current 0.2 {{0 1} {2 1} {4 1}}]
+    set backward [measure::output_fit $vid $vod $current 0.2 {{4 1} {2 1} {0 1}}]
+    lassign [output_grid 0.025 0.3 3e-4 {0 1 -4.6e-6 2 1 1.5e-6 4 1 -1.6e-5}] vid vod current
+    set flipped [measure::output_fit $vid $vod $current 0.2 {{0 1} {2 1} {4 1}}]
+    list [within $forward {-4.6e-6 -1.5e-6 1.6e-5} 0.01] [within $backward {1.6e-5 -1.5e-6 -4.6e-6} 0.01] \
+         [within $flipped {-4.6e-6 1.5e-6 -1.6e-5} 0.01]
+} -result {ok ok ok}
+
+test output-3 {a garbled point, a missing vod = 0 point, an even term, a short sweep and unequal lists are refused} -body {
+    lassign [output_grid 0.025 0.2 3e-4 {0 1 -4.6e-6}] vid vod current
+    set zero [lsearch -exact $vod 0.0]
+    list [catch {measure::output_fit $vid $vod [lreplace $current 7 7 1.x] 0.2 {{0 1}}} message] \
+         [string match *three\ numbers* $message] \
+         [catch {measure::output_fit [lreplace $vid $zero $zero] [lreplace $vod $zero $zero] \
+                     [lreplace $current $zero $zero] 0.2 {{0 1}}} message] \
+         [string match *vod\ =\ 0* $message] \
+         [catch {measure::output_fit $vid $vod $current 0.2 {{1 1}}}] \
+         [catch {measure::output_fit $vid $vod $current 0.3 {{0 1}}} message] \
+         [string match *short* $message] \
+         [catch {measure::output_fit $vid [lrange $vod 1 end] $current 0.2 {{0 1}}}]
+} -result {1 1 1 1 1 1 1 1}
+
 # ------------------------------------------------------------------
 # summary
 # ------------------------------------------------------------------

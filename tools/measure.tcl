@@ -723,6 +723,94 @@ proc measure::charge_fit {voltage capacitance range orders} {
     return $result
 }
 
+# Output terms from DC sweeps of the differential output vod at DC inputs
+# vid: three lists of equal length give each point's vid, vod and current.
+# For every vid the current at vod = 0 is taken off its points, and the rest
+# over |vid| <= range and |vod| <= range is fitted to the sum of
+# c_jk vid^j vod^k for each pair {j k} in terms, with k >= 1 and j + k odd,
+# returned in the same order. The fit runs on vid / range and vod / range.
+proc measure::output_fit {vid vod current range terms} {
+    if {[llength $vid] != [llength $vod] || [llength $vid] != [llength $current]} {
+        error "measure: output sweep has [llength $vid] inputs, [llength $vod] outputs and [llength $current] currents"
+    }
+    if {![string is double -strict $range] || $range <= 0} {
+        error "measure: fit range '$range' is not a positive number"
+    }
+    foreach term $terms {
+        lassign $term j k
+        if {[llength $term] != 2 || ![string is integer -strict $j] || ![string is integer -strict $k]
+            || $j < 0 || $k < 1 || ($j + $k) % 2 == 0} {
+            error "measure: output term '$term' is not a pair j k with k >= 1 and j + k odd"
+        }
+    }
+
+    # the current at vod = 0 of each input
+    set grain [expr {1e-6 * $range}]
+    set rest {}
+    foreach x $vid y $vod i $current {
+        if {![string is double -strict $x] || ![string is double -strict $y] || ![string is double -strict $i]} {
+            error "measure: output sweep point '$x $y $i' is not three numbers"
+        }
+        if {abs($y) < $grain} {
+            dict set rest [expr {round($x / $grain)}] $i
+        }
+    }
+    set points {}
+    set widestIn 0.0
+    set widestOut 0.0
+    set limit [expr {$range * (1 + 1e-9)}]
+    foreach x $vid y $vod i $current {
+        if {abs($x) > $limit || abs($y) > $limit || abs($y) < $grain} {
+            continue
+        }
+        set key [expr {round($x / $grain)}]
+        if {![dict exists $rest $key]} {
+            error "measure: output sweep at vid = $x has no point at vod = 0"
+        }
+        lappend points [expr {$x / $range}] [expr {$y / $range}] [expr {$i - [dict get $rest $key]}]
+        set widestIn [expr {max($widestIn, abs($x))}]
+        set widestOut [expr {max($widestOut, abs($y))}]
+    }
+    set count [expr {[llength $points] / 3}]
+    if {$count < [llength $terms] + 2} {
+        error "measure: only $count output sweep points within $range for [llength $terms] terms"
+    }
+    if {$widestIn < 0.99 * $range || $widestOut < 0.99 * $range} {
+        error "measure: output sweep ends at vid $widestIn and vod $widestOut, short of the fit range $range"
+    }
+
+    # normal equations
+    set size [llength $terms]
+    set matrix {}
+    set vector {}
+    foreach rowTerm $terms {
+        lassign $rowTerm jr kr
+        set line {}
+        foreach colTerm $terms {
+            lassign $colTerm jc kc
+            set sum 0.0
+            foreach {x y z} $points {
+                set sum [expr {$sum + pow($x, $jr + $jc) * pow($y, $kr + $kc)}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+        set sum 0.0
+        foreach {x y z} $points {
+            set sum [expr {$sum + pow($x, $jr) * pow($y, $kr) * $z}]
+        }
+        lappend vector $sum
+    }
+    set scaled [solve $matrix $vector]
+
+    set result {}
+    foreach term $terms c $scaled {
+        lassign $term j k
+        lappend result [expr {$c / pow($range, $j + $k)}]
+    }
+    return $result
+}
+
 # Gaussian elimination with partial pivoting.
 proc measure::solve {matrix vector} {
     set size [llength $vector]

@@ -24,6 +24,14 @@ set checkPeaks     {0.1 0.05 0.15}
 # narrowest range of 0.05 V.
 set inputStep      0.025
 set sweepStep      0.00625
+
+# The output terms come from DC sweeps of the differential output at DC
+# inputs, on a grid of this step in both over the fit range; {0 1} is the
+# DC output conductance, fitted so that it biases no other term and printed
+# beside the AC figure that the model takes.
+set outputTerms    {{0 1} {0 3} {0 5} {1 2} {2 1} {1 4} {2 3} {3 2} {4 1}}
+set outputStep     0.025
+set sweepOutputStep 0.0125
 set window         2.5e-6
 set blockerWindow  2.4e-6
 
@@ -105,26 +113,44 @@ proc deck_head {title} {
 }
 
 # ------------------------------------------------------------------ cell runs
+# DC points from -range to range in steps that divide it.
+proc grid {range step name} {
+    set count [expr {int(round($range / $step))}]
+    if {$count < 1 || abs($count * $step - $range) > 1e-9 * $range} {
+        error "model: the $name step $step does not divide the fit range $range"
+    }
+    set points {}
+    for {set index -$count} {$index <= $count} {incr index} {
+        lappend points [expr {$index * $step}]
+    }
+    return $points
+}
+
 # One cell on the replica and bias of the filter, its outputs held at vcm.
-# The DC sweep gives the odd terms, differential output drive the output
+# The DC sweep gives the odd terms, DC sweeps of the differential output at
+# DC inputs the output terms, differential output drive the output
 # conductance and node capacitance, common-mode drive the CMFB's hold, and
 # input drive at DC inputs over the range the input capacitance and the
 # charge terms of the input, the output and the tail line.
-proc fit_cell {range orders step} {
+proc fit_cell {range orders step outputStep} {
     global root
-    set count [expr {int(round($range / $step))}]
-    if {$count < 1 || abs($count * $step - $range) > 1e-9 * $range} {
-        error "model: the input step $step does not divide the fit range $range"
-    }
-    set points {}
+    set points [grid $range $step input]
+    set count [expr {[llength $points] / 2}]
     set input ""
-    for {set index 0} {$index <= 2 * $count} {incr index} {
-        set v [expr {($index - $count) * $step}]
-        lappend points $v
+    set index 0
+    foreach v $points {
         append input "alter vdm dc = $v\nac dec 1 4meg 40meg\nwrdata fit_input_$index.txt i(vsensep) i(vsensen) i(vholdp) i(vholdn) i(vtsense)\n"
+        incr index
+    }
+    set outputPoints [grid $range $outputStep output]
+    set output ""
+    set index 0
+    foreach v $outputPoints {
+        append output "alter vdm dc = $v\ndc vod -$range [expr {$range + $outputStep / 2}] $outputStep\nlet idiff = (i(vholdp) - i(vholdn)) / 2\nwrdata fit_out_$index.txt idiff\n"
+        incr index
     }
     set text [deck_head "JUNCO model fit, one transconductor on its bias chain"]
-    append text [string map [list @ROOT@ $root @RANGE@ [expr {$range * 1.2}] @INPUT@ $input] {
+    append text [string map [list @ROOT@ $root @RANGE@ [expr {$range * 1.2}] @INPUT@ $input @OUTPUT@ $output] {
 .include @ROOT@/benches/lib/fixture.sp
 
 vdd      vdd   0     {vdd}
@@ -139,8 +165,12 @@ vauxen   auxen 0     {vdd}
 xbias    ibias en vbn vbp vdd 0 junco_bias
 xrep     vcm tail tail vaux rcmo rcmo emirror emirror auxd auxd vbn vbp en vdd 0 junco_replica
 xdut     vinp vinn outp outn vcm cmfb cmfb celltail vaux vbn en auxen vdd 0 junco_ota
-vholdp   outp  vcm   dc 0 ac 0
-vholdn   outn  vcm   dc 0 ac 0
+vholdp   outp  holdp dc 0 ac 0
+vholdn   outn  holdn dc 0 ac 0
+* differential output drive for the output terms, 0 V except in their sweeps
+vod      od    0     dc 0
+eodp     holdp vcm   od 0  0.5
+eodn     holdn vcm   od 0 -0.5
 
 * the cell's tail gate follows the replica through a sense source, which
 * also steps it and drives it without disturbing the replica loop
@@ -158,6 +188,9 @@ echo "tail_op = $&tail_op"
 dc vdm -@RANGE@ @RANGE@ 0.005
 let idiff = (i(vholdp) - i(vholdn)) / 2
 wrdata fit_dc.txt idiff
+
+@OUTPUT@alter vdm dc = 0
+alter vod dc = 0
 
 alter vdm dc = 0.01
 dc vtsense -0.005 0.005 0.005
@@ -193,6 +226,24 @@ echo "fit_done = 1"
     set sweep [table fit_dc.txt]
     set parameters [dict create orders $orders \
                         voltage [measure::scale $sweep] current [measure::column $sweep idiff]]
+
+    # the output sweeps, kept for the output terms of any range within them
+    set outVid {}
+    set outVod {}
+    set outCurrent {}
+    set index 0
+    foreach v $outputPoints {
+        set run [table fit_out_$index.txt]
+        foreach y [measure::scale $run] i [measure::column $run idiff] {
+            lappend outVid $v
+            lappend outVod $y
+            lappend outCurrent $i
+        }
+        incr index
+    }
+    dict set parameters outVid $outVid
+    dict set parameters outVod $outVod
+    dict set parameters outCurrent $outCurrent
 
     # admittances: the sources drive 0.5 V on each pin, and a cell that
     # loads the pin draws current out of the source
@@ -239,6 +290,7 @@ echo "fit_done = 1"
 # The odd terms and the charge terms over one input range, from the DC
 # sweep and the AC points that fit_cell kept.
 proc fit_over {parameters range} {
+    global outputTerms
     set orders [dict get $parameters orders]
     set voltage [dict get $parameters voltage]
     set current [dict get $parameters current]
@@ -251,6 +303,12 @@ proc fit_over {parameters range} {
     if {[dict get $parameters gm1] <= 0} {
         error "model: fitted gm1 [dict get $parameters gm1] is not positive; the current sense is reversed"
     }
+    foreach term $outputTerms c [measure::output_fit [dict get $parameters outVid] [dict get $parameters outVod] \
+                                     [dict get $parameters outCurrent] $range $outputTerms] {
+        dict set parameters go[join $term ""] $c
+    }
+    # per side, the output draws gout V(outp, vcm) = gout vod / 2 from the pin
+    dict set parameters gout_dc [expr {-2 * [dict get $parameters go01]}]
     return [dict merge $parameters [charge_terms [dict get $parameters runs] $range $orders]]
 }
 
@@ -304,6 +362,7 @@ proc print_fit {parameters} {
         figure gm${k}_ma_v$k [expr {1e3 * [dict get $parameters gm$k]}]
     }
     figure gout_us [expr {1e6 * [dict get $parameters gout]}]
+    figure gout_dc_us [expr {1e6 * [dict get $parameters gout_dc]}]
     figure gcm_ms  [expr {1e3 * [dict get $parameters gcm]}]
     figure cout_ff [expr {1e15 * [dict get $parameters cout]}]
     figure cin_ff  [expr {1e15 * [dict get $parameters cin]}]
@@ -317,6 +376,12 @@ proc print_fit {parameters} {
         }
     }
     figure qtail_fc_v2 [expr {1e15 * [dict get $parameters qtail]}]
+    foreach term $::outputTerms {
+        set name go[join $term ""]
+        if {$name ne "go01"} {
+            figure ${name}_ua [expr {1e6 * [dict get $parameters $name]}]
+        }
+    }
     figure ktail_per_v [dict get $parameters ktail]
     figure vtail0_v [dict get $parameters vtail0]
 }
@@ -344,6 +409,12 @@ proc model_netlist {parameters} {
     }
     foreach name {gout gcm cout cin ctail qtail ktail vtail0} {
         append card " $name=[dict get $parameters $name]"
+    }
+    foreach term $::outputTerms {
+        set name go[join $term ""]
+        if {$name ne "go01"} {
+            append card " $name=[dict get $parameters $name]"
+        }
     }
 
     # The common-mode feedback nets keep a DC path to vss, because only the
@@ -382,13 +453,14 @@ proc im3_deck {title netlistPath codeText peak output {low 4.0meg} {high 4.4meg}
         }
     }
     if {$probe ne ""} {
-        if {[string first "alter ven dc = 0" $text] < 0} {
-            error "model: the im3 bench no longer starts from power-down"
+        set save "save v(voutp) v(voutn)"
+        if {[string first $save $text] < 0} {
+            error "model: the im3 bench no longer saves its outputs before its transient"
         }
-        set text [string map [list "alter ven dc = 0" "ac lin 1 $probe $probe
+        set text [string map [list $save "ac lin 1 $probe $probe
 let gain_probe = mag(v(voutp) - v(voutn))
 echo \"gain_probe = \$&gain_probe\"
-alter ven dc = 0"] $text]
+$save"] $text]
     }
     if {[string first "wrdata im3.txt" $text] < 0} {
         error "model: the im3 bench no longer writes im3.txt"
@@ -457,8 +529,8 @@ proc model_im3 {parameters peak code} {
 
 # ------------------------------------------------------------------ modes
 proc agreement {} {
-    global fitRange fitOrders inputStep
-    set parameters [fit_cell $fitRange $fitOrders $inputStep]
+    global fitRange fitOrders inputStep outputStep
+    set parameters [fit_cell $fitRange $fitOrders $inputStep $outputStep]
     print_fit $parameters
     lassign [transistor_im3 0.1] code transistor
     lassign [model_im3 $parameters 0.1 $code] - model
@@ -472,9 +544,9 @@ proc agreement {} {
 # own input swing, as the agreement bench does at 200 mVpp, from one DC
 # sweep and one set of AC points that cover all.
 proc sweep {} {
-    global fitOrders sweepPeaks sweepStep checkPeaks
+    global fitOrders sweepPeaks sweepStep sweepOutputStep checkPeaks
     set widest [expr {2 * [lindex $sweepPeaks end]}]
-    set parameters [fit_cell $widest $fitOrders $sweepStep]
+    set parameters [fit_cell $widest $fitOrders $sweepStep $sweepOutputStep]
     set code ""
     foreach peak $checkPeaks {
         lassign [transistor_im3 $peak] chosen transistor
@@ -496,8 +568,8 @@ proc sweep {} {
 }
 
 proc blocker {} {
-    global fitRange fitOrders inputStep
-    set parameters [fit_cell $fitRange $fitOrders $inputStep]
+    global fitRange fitOrders inputStep outputStep
+    set parameters [fit_cell $fitRange $fitOrders $inputStep $outputStep]
     print_fit $parameters
     lassign [blocker_run blocker_model [model_filter $parameters] ""] code gain im3
     figure code $code
