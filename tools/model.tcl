@@ -26,12 +26,14 @@ set inputStep      0.025
 set sweepStep      0.00625
 
 # The output terms come from DC sweeps of the differential output at DC
-# inputs, on a grid of this step in both over the fit range; {0 1} is the
-# DC output conductance, fitted so that it biases no other term and printed
-# beside the AC figure that the model takes.
+# inputs, on a grid over each fit range with this many steps on each side
+# of zero in both; {0 1} is the DC output conductance, fitted so that it
+# biases no other term and printed beside the AC figure that the model
+# takes. A DC point of the extracted cell takes about 0.3 s, so the sweep's
+# eight ranges take a coarser grid each.
 set outputTerms    {{0 1} {0 3} {0 5} {1 2} {2 1} {1 4} {2 3} {3 2} {4 1}}
-set outputStep     0.025
-set sweepOutputStep 0.0125
+set outputHalf     8
+set sweepOutputHalf 4
 set window         2.5e-6
 set blockerWindow  2.4e-6
 
@@ -132,7 +134,7 @@ proc grid {range step name} {
 # conductance and node capacitance, common-mode drive the CMFB's hold, and
 # input drive at DC inputs over the range the input capacitance and the
 # charge terms of the input, the output and the tail line.
-proc fit_cell {range orders step outputStep} {
+proc fit_cell {range orders step outputRanges outputHalf} {
     global root
     set points [grid $range $step input]
     set count [expr {[llength $points] / 2}]
@@ -142,12 +144,17 @@ proc fit_cell {range orders step outputStep} {
         append input "alter vdm dc = $v\nac dec 1 4meg 40meg\nwrdata fit_input_$index.txt i(vsensep) i(vsensen) i(vholdp) i(vholdn) i(vtsense)\n"
         incr index
     }
-    set outputPoints [grid $range $outputStep output]
     set output ""
-    set index 0
-    foreach v $outputPoints {
-        append output "alter vdm dc = $v\ndc vod -$range [expr {$range + $outputStep / 2}] $outputStep\nlet idiff = (i(vholdp) - i(vholdn)) / 2\nwrdata fit_out_$index.txt idiff\n"
-        incr index
+    set outputFiles {}
+    foreach outputRange $outputRanges {
+        set outputStep [expr {double($outputRange) / $outputHalf}]
+        set index 0
+        foreach v [grid $outputRange $outputStep output] {
+            set file fit_out_[format %03d [expr {round(1000 * $outputRange)}]]_$index.txt
+            append output "alter vdm dc = $v\ndc vod -$outputRange [expr {$outputRange + $outputStep / 2}] $outputStep\nlet idiff = (i(vholdp) - i(vholdn)) / 2\nwrdata $file idiff\n"
+            dict lappend outputFiles $outputRange $v $file
+            incr index
+        }
     }
     set text [deck_head "JUNCO model fit, one transconductor on its bias chain"]
     append text [string map [list @ROOT@ $root @RANGE@ [expr {$range * 1.2}] @INPUT@ $input @OUTPUT@ $output] {
@@ -227,23 +234,23 @@ echo "fit_done = 1"
     set parameters [dict create orders $orders \
                         voltage [measure::scale $sweep] current [measure::column $sweep idiff]]
 
-    # the output sweeps, kept for the output terms of any range within them
-    set outVid {}
-    set outVod {}
-    set outCurrent {}
-    set index 0
-    foreach v $outputPoints {
-        set run [table fit_out_$index.txt]
-        foreach y [measure::scale $run] i [measure::column $run idiff] {
-            lappend outVid $v
-            lappend outVod $y
-            lappend outCurrent $i
+    # the output sweeps of each range, kept for that range's output terms
+    set sweeps [dict create]
+    dict for {outputRange files} $outputFiles {
+        set outVid {}
+        set outVod {}
+        set outCurrent {}
+        foreach {v file} $files {
+            set run [table $file]
+            foreach y [measure::scale $run] i [measure::column $run idiff] {
+                lappend outVid $v
+                lappend outVod $y
+                lappend outCurrent $i
+            }
         }
-        incr index
+        dict set sweeps [range_key $outputRange] [list $outVid $outVod $outCurrent]
     }
-    dict set parameters outVid $outVid
-    dict set parameters outVod $outVod
-    dict set parameters outCurrent $outCurrent
+    dict set parameters outputSweeps $sweeps
 
     # admittances: the sources drive 0.5 V on each pin, and a cell that
     # loads the pin draws current out of the source
@@ -287,8 +294,13 @@ echo "fit_done = 1"
     return [fit_over $parameters $range]
 }
 
-# The odd terms and the charge terms over one input range, from the DC
-# sweep and the AC points that fit_cell kept.
+# A fit range as a key, to the micro-volt.
+proc range_key {range} {
+    return [expr {round(1e6 * $range)}]
+}
+
+# The odd terms, the output terms and the charge terms over one input
+# range, from the DC sweeps and the AC points that fit_cell kept.
 proc fit_over {parameters range} {
     global outputTerms
     set orders [dict get $parameters orders]
@@ -303,8 +315,12 @@ proc fit_over {parameters range} {
     if {[dict get $parameters gm1] <= 0} {
         error "model: fitted gm1 [dict get $parameters gm1] is not positive; the current sense is reversed"
     }
-    foreach term $outputTerms c [measure::output_fit [dict get $parameters outVid] [dict get $parameters outVod] \
-                                     [dict get $parameters outCurrent] $range $outputTerms] {
+    set key [range_key $range]
+    if {![dict exists $parameters outputSweeps $key]} {
+        error "model: no output sweeps over the fit range $range"
+    }
+    lassign [dict get $parameters outputSweeps $key] outVid outVod outCurrent
+    foreach term $outputTerms c [measure::output_fit $outVid $outVod $outCurrent $range $outputTerms] {
         dict set parameters go[join $term ""] $c
     }
     # per side, the output draws gout V(outp, vcm) = gout vod / 2 from the pin
@@ -529,8 +545,8 @@ proc model_im3 {parameters peak code} {
 
 # ------------------------------------------------------------------ modes
 proc agreement {} {
-    global fitRange fitOrders inputStep outputStep
-    set parameters [fit_cell $fitRange $fitOrders $inputStep $outputStep]
+    global fitRange fitOrders inputStep outputHalf
+    set parameters [fit_cell $fitRange $fitOrders $inputStep [list $fitRange] $outputHalf]
     print_fit $parameters
     lassign [transistor_im3 0.1] code transistor
     lassign [model_im3 $parameters 0.1 $code] - model
@@ -544,9 +560,13 @@ proc agreement {} {
 # own input swing, as the agreement bench does at 200 mVpp, from one DC
 # sweep and one set of AC points that cover all.
 proc sweep {} {
-    global fitOrders sweepPeaks sweepStep sweepOutputStep checkPeaks
+    global fitOrders sweepPeaks sweepStep sweepOutputHalf checkPeaks
     set widest [expr {2 * [lindex $sweepPeaks end]}]
-    set parameters [fit_cell $widest $fitOrders $sweepStep $sweepOutputStep]
+    set ranges {}
+    foreach peak $sweepPeaks {
+        lappend ranges [expr {2 * $peak}]
+    }
+    set parameters [fit_cell $widest $fitOrders $sweepStep $ranges $sweepOutputHalf]
     set code ""
     foreach peak $checkPeaks {
         lassign [transistor_im3 $peak] chosen transistor
@@ -568,8 +588,8 @@ proc sweep {} {
 }
 
 proc blocker {} {
-    global fitRange fitOrders inputStep outputStep
-    set parameters [fit_cell $fitRange $fitOrders $inputStep $outputStep]
+    global fitRange fitOrders inputStep outputHalf
+    set parameters [fit_cell $fitRange $fitOrders $inputStep [list $fitRange] $outputHalf]
     print_fit $parameters
     lassign [blocker_run blocker_model [model_filter $parameters] ""] code gain im3
     figure code $code
