@@ -266,12 +266,12 @@ is part of each sign-off run.
    * - F7
      - The cutoff at ss and 85 C read -9.4 % at code 0.
      - medium
-     - Out of reach with a 4-bit bank whose steps stay under 4 %: the
-       spread between the crossings needs a span of 1.56 with both ends at
-       the limit (failure log 2.4, three attempts).
-     - crossing_cutoff_ss_hot and crossing_cutoff_ff_cold (CI, out of
-       reach, pending, three attempt records): 6.76 % below (code 0) and
-       7.34 % above (code 15) 10 MHz.
+     - Three attempts (failure log 2.4) left it out of reach. The banks
+       were later re-proportioned to the largest step that 4 % allows
+       (failure log 2.5).
+     - crossing_cutoff_ss_hot and crossing_cutoff_ff_cold (CI, at 1.62
+       and 1.98 V): 4.84 % below (code 0) and 4.81 % above (code 15)
+       10 MHz (section 5).
    * - F8
      - The replica pair had 12.5 um2 of gate per device against the
        100 um2 of the offset budget.
@@ -282,11 +282,12 @@ is part of each sign-off run.
 5. Corner crossings
 ===================
 
-make crossings runs each block's shortest bench on the extracted cell at
-ss and 85 C, ff at -20 C and 1.62 V, ff at 85 C and 1.62 V, ss transistors
-with low resistors and capacitors, ff transistors with high resistors and
-capacitors, and cell_im3 at sf and fs. The table below gives the worst
-figure of each row from that run on a clone of commit ed64cdd.
+make crossings runs each block's shortest bench on the extracted cells at
+ss and 85 C at 1.62 and 1.98 V, ff at -20 C and 1.62 V, ff at 85 C and
+1.62 V, ss transistors with low resistors and capacitors, ff transistors
+with high resistors and capacitors, and cell_im3 and headroom also at sf
+and fs. The table below gives the worst figure of each row from that run
+on commit 161bb2d.
 
 .. list-table::
    :header-rows: 1
@@ -297,38 +298,39 @@ figure of each row from that run on a clone of commit ed64cdd.
      - Worst figure
    * - crossing_cutoff_error
      - at most 5 %
-     - 7.34 % (ff, -20 C, 1.62 V, code 15) and 6.76 % (ss, 85 C, code 0),
-       out of reach (rows crossing_cutoff_ff_cold and
-       crossing_cutoff_ss_hot); 4.51 % (ss transistors, low R and C) and
-       4.05 % (ff transistors, high R and C), met with under 1 % to spare
+     - 4.84 % (ss, 85 C, 1.62 V, code 0), 4.81 % (ff, -20 C, 1.62 V,
+       code 15) and 4.72 % (ss, 85 C, 1.98 V); 3.12 % (ss transistors,
+       low R and C) and 2.49 % (ff transistors, high R and C)
    * - crossing_tuning_step
      - at most 4 %
-     - 3.56 % (ff transistors, high R and C)
+     - 3.75 % (ff transistors, high R and C)
    * - crossing_aux_im3_gain
      - at least 6 dB
-     - 8.25 dB (ff, 85 C, 1.62 V); 16.1 and 17.7 dB at sf and fs
+     - 10.3 dB (ff, 85 C, 1.62 V); 13.8 dB at ss, 85 C, 1.98 V; 21.0 and
+       20.4 dB at sf and fs
    * - crossing_replica_phase_margin
      - at least 45 deg
-     - 62.5 deg (ss transistors, low R and C)
+     - 60.5 deg (ss transistors, low R and C)
    * - crossing_cmfb_phase_margin
      - at least 45 deg
-     - 58.7 deg (ss transistors, low R and C)
+     - 56.0 deg (ss, 85 C, 1.98 V)
    * - crossing_bias_startup
      - at most 2 us
-     - 1.70 us (ss, 85 C)
+     - 1.75 us (ss, 85 C, 1.62 V)
    * - crossing_replica_n
      - 1.92 to 2.08
-     - 2.128 (ff transistors, high R and C) and 1.917 (ss transistors,
-       low R and C), pending
+     - 2.073 (ff transistors, high R and C), 0.007 inside the limit, and
+       1.962 (ff, 85 C, 1.62 V)
    * - crossing_tail_headroom
      - at least 0.05 V
-     - 0.104 V (replica tail, ff, 85 C, 1.62 V)
+     - 0.107 V (ff, 85 C, 1.62 V)
+   * - crossing_aux_sense_headroom
+     - at least 0.05 V
+     - 0.169 V (ss, 85 C, 1.98 V)
 
-With every leaf cell drawn and the replica trimmed (commit 17c1476), the
-replica_loop bench at the crossings reads N from 1.943 (ff, 85 C, 1.62 V
-and ss transistors with low R and C) to 2.069 (ff transistors with high R
-and C), which meets 1.92 to 2.08 (``signoff sim
-benches/records/crossings.toml replica_loop --samples 0``).
+The cutoff rows at the temperature crossings are rows of signoff/junco.toml
+and those at the passives crossings rows of signoff/junco_crossings.toml,
+so every sign-off run holds them.
 
 6. Review of the model and the drawn cells
 ==========================================
@@ -336,7 +338,7 @@ benches/records/crossings.toml replica_loop --samples 0``).
 The Verilog-A model, the layouts of the replica, the bias and the banks,
 and the split of the bank into three drawn cells were reviewed in the same
 way. Each finding has its failing case and the run that covers it. CI
-figures are from the sign-off run of commit 434526f named in the
+figures are from the sign-off run of commit e0faa7d named in the
 datasheet, section 4.
 
 .. list-table::
@@ -356,18 +358,17 @@ datasheet, section 4.
      - Tail pin in the model, with its gate capacitance, charge and effect
        on gm1 taken from one cell; the model filter keeps the real replica
        and bias (failure log, section 8.2)
-     - model_agreement (CI), 1.52, 0.96 and 1.19 dB at tt, ss and ff
-       with the charge terms of M9; it read 4.67 dB at tt after the
-       replica trim of commit 4bb5e0a, before them
+     - model_agreement (CI), 0.74, 0.60 and 0.64 dB at tt, ss and ff
+       with the charge terms of M9 and the output terms of X3; it read
+       4.67 dB at tt after the replica trim of commit 4bb5e0a, before the
+       charge terms
    * - M2
      - The agreement depends on the fit range: 3.48 dB at tt over 0.3 V
      - medium
      - The fit spans the input cell's two-tone peak, and the sweep fits
        each amplitude over its own swing
-     - model_agreement (CI); ``make sweep`` on commit 434526f, model and
-       transistors within 2.2 dB at 100, 200 and 300 mVpp at every corner,
-       except at tt and 100 mVpp, where the transistor filter has not
-       settled in the window (failure log, section 8.7)
+     - model_agreement (CI); ``make sweep`` on commit 161bb2d, model and
+       transistors within 0.7 dB at 100, 200 and 300 mVpp at every corner
    * - M3
      - The model's out-of-band blocker IM3 is 9.8 dB better than the
        transistors at tt
@@ -375,8 +376,8 @@ datasheet, section 4.
      - The charge terms of M9 give the model's nonlinearity its
        frequency dependence; the datasheet quotes the transistor run
        beside the model's figures
-     - ``make blocker`` on commit dec476b, -70.1 dBc on the model against
-       -69.9 dBc on the transistors at tt
+     - ``make blocker`` on commit 161bb2d, -70.1 dBc on the model against
+       -69.6 dBc on the transistors at tt
    * - M4
      - One schematic with three sets of sizes could draw a bank that does
        not match its own netlist
@@ -411,8 +412,8 @@ datasheet, section 4.
      - A circuit fault must move a figure of the model
      - medium
      - The auxiliary tail drawn at half width in both views, so LVS passes
-     - fault aux_tail_halved (CI), aux_im3_gain 4.6 to 4.8 dB (sign-off
-       run of commit 434526f)
+     - fault aux_tail_halved (CI), aux_im3_gain 5.3 to 5.6 dB (sign-off
+       run of commit e0faa7d)
    * - M9
      - After the replica trim the model misses the transistors by 4.67 dB
        at tt: the input cell's product at 4 MHz is twice its product at
@@ -420,9 +421,9 @@ datasheet, section 4.
        with the steering where the odd terms cancel
      - high
      - Charges of the output and input currents fitted from AC runs at DC
-       inputs (failure log, section 8.5). Not fixed: side by side at
-       200 mVpp and tt the model is 6.0 and 2.6 dB off (section 8.5)
-     - model_agreement (CI); ``make sweep`` on commit 434526f
+       inputs (failure log, section 8.5); with the output terms of X3
+       both products agree side by side within 0.93 dB
+     - model_agreement (CI); ``make sweep`` on commit 161bb2d
    * - M10
      - Each charge term as its own ddt() in OpenVAF's cell puts even-order
        products into the model filter and moves its IM3 by 5 dB
@@ -452,6 +453,17 @@ sign-off of the drawn cells, with the rows that now hold them.
        settled
      - medium
      - MAUXF widened to 16/1; cell_im3 starts enabled
-     - crossing_aux_im3_gain_ss_hot (CI), 16.9 dB; aux_sense_headroom
-       (CI), 0.166 V there
-
+     - crossing_aux_im3_gain_ss_hot (CI), 13.8 dB; aux_sense_headroom
+       (CI), 0.169 V there
+   * - X2
+     - Banks spanned 1.45: 6.0 % at ss with low R and C, 5.7 % at ff
+       with high R and C
+     - medium
+     - Switched units 12 % larger, one fixed unit less per bank
+     - junco_crossings rows (CI), 3.12 and 2.49 %
+   * - X3
+     - Filter IM3 read in the wake-up tail; in steady state the model
+       missed by 4.56 dB at ff
+     - high
+     - im3 starts enabled; model output terms from output sweeps
+     - model_agreement (CI), 0.74, 0.60 and 0.64 dB

@@ -227,9 +227,15 @@ the README gives the present figures with their run.
    and the temperature crossings 4.57 to 4.74 % at both supplies, which
    the replica follower of section 3.24 helped by raising Gm at ss and
    85 C by 3 % (``signoff sim`` of the cutoff testbench at each crossing
-   on commit 022c30d, every cell extracted). Those rows hold with less
-   than 0.5 % to spare, because the 4 % step at the high-capacitor
-   corners bounds the span that the fast corners get.
+   on commit 022c30d, every cell extracted). After the replica trim of
+   section 3.24 the unit sides were re-centred to 11.44, 15.95 and
+   11.46 um, and the sign-off runs of signoff/junco.toml and
+   signoff/junco_crossings.toml on commit e0faa7d read 3.12 and 2.49 % at
+   the passives crossings, 4.72 to 4.84 % at the temperature crossings and
+   a largest step of 3.75 % (ff transistors with high R and C). The
+   temperature rows hold with less than 0.3 % to spare, because the 4 %
+   step at the high-capacitor corners bounds the span that the fast
+   corners get.
 
 3. Bias and replica
 ===================
@@ -782,6 +788,18 @@ the README gives the present figures with their run.
    point and reads 0.5 to 3.0 us (scratch copies of the cell_im3 deck on
    commit f0ca422, every cell extracted, not kept).
 
+5.15 Filter IM3 read in the wake-up tail
+   The filter's im3 testbench started from power-down and read the last
+   2.5 us of a 4.6 us run from enable at 100 ns, before the filter had
+   settled. On commit 90be8de at ff, code 15, windows moved 0.25 and
+   0.5 us earlier read -75.7 and -67.6 dBc against -81.6 dBc, and the
+   model bench missed its 3 dB row there (3.62 dB), comparing two unsettled
+   figures. From the enabled operating point, 2.5 us windows starting at
+   0.5 to 5.6 us of an 8.1 us run agree within 0.05 dB at tt, ss and ff
+   (-74.8, -71.5 and -84.7 dBc; a scratch copy of the deck, not kept). The
+   testbench now starts there and reads 0.5 to 3.0 us; the wake testbench
+   covers the start from power-down.
+
 6. Attempts at missed rows
 ==========================
 
@@ -1186,4 +1204,23 @@ below with the attempts made on it, in order. The figures are from
    and tt against the model's -68.0 dBc. The transistor window is the last
    2.5 us of a 4.6 us run from enable at 100 ns, and at tt and 100 mVpp the
    filter has not settled by then, so that figure shows no miss of the
-   model. The datasheet gives no transistor figure at that point.
+   model. Since failure 5.15 the transistors are read in steady state,
+   and ``make sweep`` on commit 161bb2d reads -68.4 dBc there against the
+   model's -68.3 dBc.
+
+8.8 Output swing missing from the model
+   With the filter's IM3 read in steady state, the model read -80.1 dBc at
+   ff against the transistors' -84.7 dBc, 4.56 dB apart (``signoff sim
+   signoff/junco.toml model`` on commit 90be8de with the im3 testbench of
+   failure 5.15 in place). There the cell's own terms nearly cancel at
+   200 mVpp, so small terms decide the figure. Holding the tail line, the auxiliary bias
+   line or the nodes' common mode with ideal sources moved the transistor
+   figure by at most 0.3 dB, and replacing one cell at a time by the model
+   moved it by 0.3 to 2.0 dB for each cell (scratch runs, not kept). The
+   model held its outputs at vcm in the fit, so it missed how the output
+   current changes with the output swing: DC sweeps of the output at DC
+   inputs give an output conductance that rises with the pair's steering
+   (-1.48 uA/V3 in vid^2 vod at ff) and an odd term of its own. The fit now
+   takes these output terms from such sweeps, and the model reads 0.74,
+   0.60 and 0.64 dB from the transistors at tt, ss and ff (sign-off run of
+   commit e0faa7d), with both products within 0.93 dB side by side.

@@ -30,12 +30,29 @@ ROWS = [
     ("cm_step_overshoot", "Node common-mode overshoot, codes 0 and 15", "at most 20", "%", "{:.1f}"),
     ("cm_step_settling", "Node common-mode settling to 2 %", "at most 500", "ns", "{:.0f}"),
     ("tail_headroom", "Smallest VDS - VDSAT of every tail", "at least 0.05", "V", "{:.3f}"),
+    ("aux_sense_headroom", "VDS - VDSAT of MAUXD, which sets the auxiliary tails", "at least 0.05", "V", "{:.3f}"),
     ("replica_n", "G_M1*R of a main cell", "1.92 to 2.08", "", "{:.3f}"),
     ("replica_n_vcm", "The same at ff, vcm 1.14 and 1.26 V", "1.92 to 2.08", "", "{:.3f}"),
     ("replica_n_mismatch", "The same, mean +/- 3 sigma of 20 samples at tt", "1.92 to 2.08", "", "{:.3f}"),
 ]
 
 SOURCE = {"model_agreement": "model and extracted"}
+
+# rows at the crossings: row, description, limit, unit and number format
+CROSSINGS = [
+    ("crossing_cutoff_ss_hot", "Cutoff error after the code is chosen", "at most 5", "%", "{:.2f}"),
+    ("crossing_cutoff_ff_cold", "Cutoff error after the code is chosen", "at most 5", "%", "{:.2f}"),
+    ("crossing_cutoff_ss_rc_low", "Cutoff error after the code is chosen", "at most 5", "%", "{:.2f}"),
+    ("crossing_cutoff_ff_rc_high", "Cutoff error after the code is chosen", "at most 5", "%", "{:.2f}"),
+    ("crossing_tuning_step_rc", "Largest step between adjacent codes", "at most 4", "%", "{:.2f}"),
+    ("crossing_aux_im3_gain_ss_hot", "Cell IM3 gain of the auxiliary pair", "at least 6", "dB", "{:.1f}"),
+    ("aux_sense_headroom_ss_hot", "VDS - VDSAT of MAUXD", "at least 0.05", "V", "{:.3f}"),
+]
+
+PLACES = {
+    "ss_rc_low": "ss transistors, low R and C, -20 C, 1.62 V",
+    "ff_rc_high": "ff transistors, high R and C, 85 C, 1.98 V",
+}
 
 
 def values(folder):
@@ -93,6 +110,36 @@ def characteristics(found):
     return table(["Characteristic", "Limit", "tt", "ss", "ff", "Source"], rows, [34, 16, 11, 11, 11, 17])
 
 
+def place(where):
+    """Readable condition from a run's corner and its row's parameters."""
+    corner, *settings = where.split()
+    if corner in PLACES:
+        return PLACES[corner]
+    words = [corner]
+    for setting in settings:
+        key, value = setting.split("=")
+        if key == "temp":
+            words.append(f"{float(value):g} C")
+        elif key == "vdd":
+            words.append(f"{float(value):.2f} V")
+        else:
+            sys.exit(f"datasheet_tables: no wording for {setting}")
+    return ", ".join(words)
+
+
+def crossings(*found):
+    merged = {}
+    for each in found:
+        merged.update(each)
+    rows = []
+    for name, text, limit, unit, form in CROSSINGS:
+        if name not in merged:
+            sys.exit(f"datasheet_tables: the runs have no row {name}")
+        for where, value in merged[name]:
+            rows.append([f"{text} ({unit})", limit, place(where), form.format(value)])
+    return table(["Characteristic", "Limit", "Condition", "Figure"], rows, [34, 14, 34, 18])
+
+
 def codes(folder):
     per_corner = {}
     for corner in CORNERS:
@@ -121,6 +168,15 @@ MODEL = [
     ("gm5_ma_v5", "gm5 (mA/V5)", "{:.3f}"),
     ("gm7_ma_v7", "gm7 (mA/V7)", "{:.2f}"),
     ("gout_us", "Output conductance per side (uS)", "{:.2f}"),
+    ("gout_dc_us", "The same from the DC output sweeps, not used (uS)", "{:.2f}"),
+    ("go03_ua", "Output term go03, vod^3 (uA/V3)", "{:.3f}"),
+    ("go05_ua", "Output term go05, vod^5 (uA/V5)", "{:.3f}"),
+    ("go12_ua", "Output term go12, vid vod^2 (uA/V3)", "{:.3f}"),
+    ("go21_ua", "Output term go21, vid^2 vod (uA/V3)", "{:.3f}"),
+    ("go14_ua", "Output term go14, vid vod^4 (uA/V5)", "{:.3f}"),
+    ("go23_ua", "Output term go23, vid^2 vod^3 (uA/V5)", "{:.3f}"),
+    ("go32_ua", "Output term go32, vid^3 vod^2 (uA/V5)", "{:.3f}"),
+    ("go41_ua", "Output term go41, vid^4 vod (uA/V5)", "{:.2f}"),
     ("gcm_ms", "Common-mode conductance per side (mS)", "{:.2f}"),
     ("cout_ff", "Output capacitance per side (fF)", "{:.0f}"),
     ("cin_ff", "Input capacitance per side (fF)", "{:.0f}"),
@@ -170,9 +226,10 @@ def areas(report):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: datasheet_tables.py SIGNOFF_FOLDER ANALOG_REPORT")
-    folder, report = sys.argv[1:]
-    for title, text in (("characteristics", characteristics(values(folder))), ("codes", codes(folder)),
-                        ("model", model(folder)), ("areas", areas(report))):
+    if len(sys.argv) != 4:
+        sys.exit("usage: datasheet_tables.py SIGNOFF_FOLDER CROSSINGS_FOLDER ANALOG_REPORT")
+    folder, crossing_folder, report = sys.argv[1:]
+    for title, text in (("characteristics", characteristics(values(folder))),
+                        ("crossings", crossings(values(folder), values(crossing_folder))),
+                        ("codes", codes(folder)), ("model", model(folder)), ("areas", areas(report))):
         print(f".. {title}\n\n{text}\n")

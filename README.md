@@ -33,30 +33,31 @@ extracted) and the run that made it, together with the code-to-cutoff table, the
 curves, the layout and the open items. Every leaf cell is drawn and extracted, and every
 whole-filter figure is taken on the extracted cells. The table below gives the worst
 corner of each binding row from that sign-off run (`signoff run signoff/junco.toml -j 5` on
-commit 434526f).
+commit e0faa7d).
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
-| function: 1 MHz over 30 MHz gain from enable | at least 20 dB | 29.7 dB | ff |
-| cutoff_error, after the code is chosen | at most 5 % | 2.59 % (code 15) | ff |
-| tuning_step | at most 4 % | 3.25 % | ss |
-| im3, two tones of 200 mVpp at 4.0 and 4.4 MHz | at most -46 dBc (stretch -55) | -63.6 dBc | ss |
+| function: 1 MHz over 30 MHz gain from enable | at least 20 dB | 30.2 dB | ff |
+| cutoff_error, after the code is chosen | at most 5 % | 0.94 % (code 15) | ff |
+| tuning_step | at most 4 % | 3.71 % | ss |
+| im3, two tones of 200 mVpp at 4.0 and 4.4 MHz, in steady state | at most -46 dBc (stretch -55) | -71.5 dBc | ss |
 | noise, input-referred, 10 kHz to 10 MHz | at most 200 uVrms | 136 uVrms | ff |
-| aux_im3_gain, one transconductor | at least 6 dB | 16.3 dB | ss |
-| aux_im3_gain_mismatch, 20 fixed-seed samples | at least 6 dB | 12.7 dB (lowest sample) | tt |
+| aux_im3_gain, one transconductor | at least 6 dB | 20.8 dB | ss |
+| aux_im3_gain_mismatch, 20 fixed-seed samples | at least 6 dB | 16.3 dB (lowest sample) | tt |
 | wake, 1 % envelope settling from enable | at most 2 us (stretch 0.5) | 1.84 us | ss |
 | powerdown_current | at most 5 uA at ff | 0.318 uA | ff |
 | power | at most 7 mW at tt | 3.46 mW | tt |
-| cmfb_phase_margin | at least 45 deg | 52.2 deg | ss |
-| replica_phase_margin | at least 45 deg | 64.7 deg | ss |
-| bias_startup | at most 2 us | 1.86 us | ss |
-| model_agreement, Verilog-A filter against the transistors | at most 3 dB | 1.52 dB | tt |
+| cmfb_phase_margin | at least 45 deg | 52.5 deg | ss |
+| replica_phase_margin | at least 45 deg | 64.6 deg | ss |
+| bias_startup | at most 2 us | 1.87 us | ss |
+| model_agreement, Verilog-A filter against the transistors | at most 3 dB | 0.74 dB | tt |
 
-The stretch IM3 row is met at every corner and the stretch wake-up row is missed. The two
-rows at the temperature crossings (crossing_cutoff_ss_hot and crossing_cutoff_ff_cold) are
-unmet and out of reach after three recorded attempts. At ss and 85 C even code 0 reads
-9.26 MHz, 7.38 % low, at 1.62 V, and at 1.98 V it fails by more. At ff, -20 C and 1.62 V
-even code 15 reads 7.63 % high. The open
+The stretch IM3 row is met at every corner and the stretch wake-up row is missed. Of the
+project's own rows, replica_n_mismatch is missed: the mean +/- 3 sigma band of G_M1*R over
+20 fixed-seed samples at tt reads 1.906 to 2.110 against 1.92 to 2.08, and it is listed in
+signoff/pending. The cutoff rows at the crossings of the specification's ranges are met,
+those at the temperature crossings with less than 0.3 % to spare: 4.84 % low at ss, 85 C
+and 1.62 V, and 4.81 % high at ff, -20 C and 1.62 V (datasheet, section 5). The open
 items are listed in the datasheet, section 10, and in signoff/pending.
 
 ## 3. Ports
@@ -67,7 +68,7 @@ The IP has the following ports, in the order of the `junco` subcircuit.
 |---|---|---|
 | vinp, vinn | input | Differential input from a 200 ohm differential source, common mode at vcm |
 | voutp, voutn | output | Differential output, loaded by the ADC with 2 pF from each side to vss |
-| vcm | input | Common-mode reference, 1.20 V +/- 5 % (1.14 V to 1.26 V), held while vdd is up, also in power-down; load 12.6 uA enabled (tt) and 0.004 uA in power-down (ff), from the sign-off run of commit 434526f |
+| vcm | input | Common-mode reference, 1.20 V +/- 5 % (1.14 V to 1.26 V), held while vdd is up, also in power-down; load 12.6 uA enabled (tt) and 0.004 uA in power-down (ff), from the sign-off run of commit e0faa7d |
 | ibias | input | 10 uA sunk by the IP from the chip's PMOS reference |
 | en | input | Enable, active high, 1.8 V CMOS |
 | auxen | input | Auxiliary pairs on when high; held high in use, low only for the comparison test |
@@ -114,5 +115,5 @@ item is on the pending list in signoff/pending.
 | benches/ | ngspice testbenches, one per row group, with shared fixtures in benches/lib and recorded runs in benches/records |
 | tools/ | Tcl measurements read by the benches' post scripts, the model bench (model.tcl), the bank netlister (capbank.tcl) and the plot scripts |
 | tests/ | Known-answer tests of the measurements, and the planted faults |
-| signoff/ | Sign-off configurations of the filter and of the drawn cells, the locked limits and the pending list |
-| doc/ | Datasheet, design review record, failure log, plots, and the records of the attempts at rows out of reach (doc/attempts) |
+| signoff/ | Sign-off configurations of the filter, of the drawn cells and of the passives crossings, the locked limits and the pending list |
+| doc/ | Datasheet, design review record, failure log, plots, and the records of three earlier attempts at the temperature crossings (doc/attempts) |
