@@ -669,29 +669,17 @@ proc measure::odd_fit {voltage current range orders} {
         error "measure: sweep ends at $widest, short of the fit range $range"
     }
 
-    # normal equations
-    set size [llength $orders]
-    set matrix {}
-    set vector {}
-    for {set row 0} {$row < $size} {incr row} {
-        set kr [lindex $orders $row]
-        set line {}
-        for {set col 0} {$col < $size} {incr col} {
-            set kc [lindex $orders $col]
-            set sum 0.0
-            foreach {x y} $points {
-                set sum [expr {$sum + pow($x, $kr + $kc)}]
-            }
-            lappend line $sum
+    set basis {}
+    set targets {}
+    foreach {x y} $points {
+        set row {}
+        foreach k $orders {
+            lappend row [expr {pow($x, $k)}]
         }
-        lappend matrix $line
-        set sum 0.0
-        foreach {x y} $points {
-            set sum [expr {$sum + pow($x, $kr) * $y}]
-        }
-        lappend vector $sum
+        lappend basis $row
+        lappend targets $y
     }
-    set scaled [solve $matrix $vector]
+    set scaled [least_squares $basis $targets]
 
     set result {}
     foreach k $orders c $scaled {
@@ -779,29 +767,18 @@ proc measure::output_fit {vid vod current range terms} {
         error "measure: output sweep ends at vid $widestIn and vod $widestOut, short of the fit range $range"
     }
 
-    # normal equations
-    set size [llength $terms]
-    set matrix {}
-    set vector {}
-    foreach rowTerm $terms {
-        lassign $rowTerm jr kr
-        set line {}
-        foreach colTerm $terms {
-            lassign $colTerm jc kc
-            set sum 0.0
-            foreach {x y z} $points {
-                set sum [expr {$sum + pow($x, $jr + $jc) * pow($y, $kr + $kc)}]
-            }
-            lappend line $sum
+    set basis {}
+    set targets {}
+    foreach {x y z} $points {
+        set row {}
+        foreach term $terms {
+            lassign $term j k
+            lappend row [expr {pow($x, $j) * pow($y, $k)}]
         }
-        lappend matrix $line
-        set sum 0.0
-        foreach {x y z} $points {
-            set sum [expr {$sum + pow($x, $jr) * pow($y, $kr) * $z}]
-        }
-        lappend vector $sum
+        lappend basis $row
+        lappend targets $z
     }
-    set scaled [solve $matrix $vector]
+    set scaled [least_squares $basis $targets]
 
     set result {}
     foreach term $terms c $scaled {
@@ -809,6 +786,31 @@ proc measure::output_fit {vid vod current range terms} {
         lappend result [expr {$c / pow($range, $j + $k)}]
     }
     return $result
+}
+
+# Least-squares coefficients of the basis functions, one row of their
+# values for each point, against the targets, by the normal equations.
+proc measure::least_squares {basis targets} {
+    set size [llength [lindex $basis 0]]
+    set matrix {}
+    set vector {}
+    for {set r 0} {$r < $size} {incr r} {
+        set line {}
+        for {set c 0} {$c < $size} {incr c} {
+            set sum 0.0
+            foreach row $basis {
+                set sum [expr {$sum + [lindex $row $r] * [lindex $row $c]}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+        set sum 0.0
+        foreach row $basis target $targets {
+            set sum [expr {$sum + [lindex $row $r] * $target}]
+        }
+        lappend vector $sum
+    }
+    return [solve $matrix $vector]
 }
 
 # Gaussian elimination with partial pivoting.

@@ -294,6 +294,18 @@ echo "fit_done = 1"
     return [fit_over $parameters $range]
 }
 
+# The model's output terms, all but go01, whose part the AC gout takes.
+proc output_parameters {} {
+    set names {}
+    foreach term $::outputTerms {
+        set name go[join $term ""]
+        if {$name ne "go01"} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
 # A fit range as a key, to the micro-volt.
 proc range_key {range} {
     return [expr {round(1e6 * $range)}]
@@ -392,11 +404,8 @@ proc print_fit {parameters} {
         }
     }
     figure qtail_fc_v2 [expr {1e15 * [dict get $parameters qtail]}]
-    foreach term $::outputTerms {
-        set name go[join $term ""]
-        if {$name ne "go01"} {
-            figure ${name}_ua [expr {1e6 * [dict get $parameters $name]}]
-        }
+    foreach name [output_parameters] {
+        figure ${name}_ua [expr {1e6 * [dict get $parameters $name]}]
     }
     figure ktail_per_v [dict get $parameters ktail]
     figure vtail0_v [dict get $parameters vtail0]
@@ -426,11 +435,8 @@ proc model_netlist {parameters} {
     foreach name {gout gcm cout cin ctail qtail ktail vtail0} {
         append card " $name=[dict get $parameters $name]"
     }
-    foreach term $::outputTerms {
-        set name go[join $term ""]
-        if {$name ne "go01"} {
-            append card " $name=[dict get $parameters $name]"
-        }
+    foreach name [output_parameters] {
+        append card " $name=[dict get $parameters $name]"
     }
 
     # The common-mode feedback nets keep a DC path to vss, because only the
@@ -558,7 +564,8 @@ proc agreement {} {
 
 # Each amplitude takes the odd terms and the charge terms fitted over its
 # own input swing, as the agreement bench does at 200 mVpp, from one DC
-# sweep and one set of AC points that cover all.
+# sweep and one set of AC points that cover all; the output terms of each
+# come from output sweeps over its own range.
 proc sweep {} {
     global fitOrders sweepPeaks sweepStep sweepOutputHalf checkPeaks
     set widest [expr {2 * [lindex $sweepPeaks end]}]
