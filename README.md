@@ -102,7 +102,7 @@ item is on the pending list in signoff/pending.
 | `make mismatch` | 100-sample distribution of the cell's auxiliary gain at tt and ff, on the schematic |
 | `make crossings` | Each block's shortest bench at the corner crossings, every cell extracted |
 
-`.ci/run` installs what is missing, calls `make test` and prints signoff/pending. On a clean clone of commit 6c21f83 with an empty HOME it took 27 minutes on this
+`.ci/run` installs what is missing, calls `make test` and prints signoff/pending. On a clean clone of commit 2f3d0e1 with an empty HOME it took 24 minutes on this
 machine's 8 cores and ended with exit code 0 (SIGNOFF OPEN on junco, on the listed
 replica_n_mismatch row; junco_crossings and junco_ota SIGNOFF PASS).
 
